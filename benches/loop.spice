@@ -21,7 +21,7 @@ xbuf ota_out buf_out nbias pd vdd 0 buf_fb buf_fb fvf_buffer
 xadc buf_out 0 adc_load
 vprobe ota_out fb dc 0 ac 0
 iprobe 0 ota_out dc 0 ac 0
-xcap rx inn fb g0 g1 vcm vdd 0 cap_bank
+xcap rx inn fb g0 g1 vdd 0 cap_bank
 xrst inn fb rst rstb vdd 0 reset_pr
 rsw_on high_src sw_on 50
 rrtz low_src rtz 50
@@ -45,7 +45,7 @@ xbuf_r ota_out_r buf_out_r nbias_r pd_r vdd 0 buf_fb_r buf_fb_r fvf_buffer
 xadc_r buf_out_r 0 adc_load
 vprobe_r ota_out_r fb_r dc 0 ac 0
 iprobe_r 0 ota_out_r dc 0 ac 0
-xcap_r rx_r inn_r fb_r g0_r g1_r vcm_r vdd 0 cap_bank
+xcap_r rx_r inn_r fb_r g0_r g1_r vdd 0 cap_bank
 xrst_r inn_r fb_r rst_r rstb_r vdd 0 reset_pr
 rsw_on_r low_src sw_on_r 50
 rrtz_r high_src rtz_r 50

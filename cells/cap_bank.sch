@@ -9,9 +9,8 @@ C {iopin.sym} -300 30 0 0 {name=p2 lab=inn}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=out}
 C {ipin.sym} -300 90 0 0 {name=p4 lab=g0}
 C {ipin.sym} -300 120 0 0 {name=p5 lab=g1}
-C {iopin.sym} -300 150 0 0 {name=p6 lab=vcm}
-C {iopin.sym} -300 180 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -300 210 0 0 {name=p8 lab=vss}
+C {iopin.sym} -300 150 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 180 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=11 L=11 MF=41 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=inn}
