@@ -22,10 +22,12 @@ xls_sw sw_on sw_g vdd vdd5 0 level_shifter
 xls_rtz rtz rtz_g vdd vdd5 0 level_shifter
 
 * TRANSDUCER
-* Static capacitance with the motional loss resistance in series, so its noise counts
+* Butterworth-Van Dyke model in series with the source, so the motional loss makes its noise
 vsig sig 0 dc 0 ac 1
-rloss sig sig_r 8.5
-csig sig_r tx 2.5n
+cstatic tx sig 2.5n
+rmotional tx arm_l 8.5
+lmotional arm_l arm_c 0.34u
+cmotional arm_c sig 0.75n
 
 xrx tx out sw_g rtz_g clamp rst bias_en fast g0 g1 vdd vdd5 0 receive_path
 xadc out 0 adc_load
