@@ -68,50 +68,50 @@ C {lab_pin.sym} 340 360 0 0 {name=l33 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 380 390 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 360 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {start-up held off in power-down} 420 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 360 540 0 0 {name=MP3 W=16 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 360 540 0 0 {name=MP3 W=32 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 570 0 1 {name=l36 sig_type=std_logic lab=nbias_raw}
 C {lab_pin.sym} 340 540 0 0 {name=l37 sig_type=std_logic lab=pcore}
 C {lab_pin.sym} 380 510 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 540 0 1 {name=l39 sig_type=std_logic lab=vdd}
-T {40 uA} 420 580 0 0 0.2 0.2 {}
+T {80 uA} 420 580 0 0 0.2 0.2 {}
 T {NBIAS} 320 460 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 360 720 0 0 {name=MN3 W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 720 0 0 {name=MN3 W=16 L=1 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 690 0 1 {name=l40 sig_type=std_logic lab=nbias_raw}
 C {lab_pin.sym} 340 720 0 0 {name=l41 sig_type=std_logic lab=nbias_raw}
 C {lab_pin.sym} 380 750 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 720 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {four 10 uA unit diodes} 420 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 900 0 0 {name=MN4 W=10 L=1 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {eight 10 uA unit diodes, charges the tail gate within BIAS} 420 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 900 0 0 {name=MN4 W=40 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 870 0 1 {name=l44 sig_type=std_logic lab=pbias_raw}
 C {lab_pin.sym} 340 900 0 0 {name=l45 sig_type=std_logic lab=ncore}
 C {lab_pin.sym} 380 930 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 900 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {50 uA} 420 940 0 0 0.2 0.2 {}
+T {200 uA} 420 940 0 0 0.2 0.2 {}
 T {PBIAS} 320 820 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP4 W=24 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP4 W=96 L=1 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 30 0 1 {name=l48 sig_type=std_logic lab=pbias_raw}
 C {lab_pin.sym} 700 0 0 0 {name=l49 sig_type=std_logic lab=pbias_raw}
 C {lab_pin.sym} 740 -30 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 0 0 1 {name=l51 sig_type=std_logic lab=vdd}
-T {50 uA diode, 1/25 of the folding sources} 780 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 720 180 0 0 {name=R2 W=0.35 L=31 model=res_high_po spiceprefix=X mult=1}
+T {200 uA diode, 1/10.4 of the folding sources, charges their gates within BIAS} 780 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 720 180 0 0 {name=R2 W=1.41 L=31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 150 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 210 0 1 {name=l53 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 700 180 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {0.32 V across the folding sources} 780 220 0 0 0.2 0.2 {}
 T {PCAS} 680 100 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 360 0 0 {name=MP5 W=5 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 360 0 0 {name=MP5 W=52 L=0.85 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 390 0 1 {name=l55 sig_type=std_logic lab=pcas_raw}
 C {lab_pin.sym} 700 360 0 0 {name=l56 sig_type=std_logic lab=pcas_raw}
 C {lab_pin.sym} 740 330 0 1 {name=l57 sig_type=std_logic lab=ps}
 C {lab_pin.sym} 740 360 0 1 {name=l58 sig_type=std_logic lab=vdd}
-T {replica of the folded cascode} 780 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 540 0 0 {name=MN5 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica of the folded cascode at its current density} 780 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 540 0 0 {name=MN5 W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 510 0 1 {name=l59 sig_type=std_logic lab=pcas_raw}
 C {lab_pin.sym} 700 540 0 0 {name=l60 sig_type=std_logic lab=ncore}
 C {lab_pin.sym} 740 570 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 540 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {10 uA} 780 580 0 0 0.2 0.2 {}
+T {40 uA, charges the cascode gates within BIAS} 780 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 720 720 0 0 {name=MP6 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 750 0 1 {name=l63 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 700 720 0 0 {name=l64 sig_type=std_logic lab=pcore}
@@ -130,41 +130,41 @@ C {lab_pin.sym} 1080 -30 0 1 {name=l71 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1080 30 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 0 0 0 {name=l73 sig_type=std_logic lab=vss}
 T {0.4 V across the mirror} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 180 0 0 {name=MP7 W=24 L=1 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 180 0 0 {name=MP7 W=48 L=1 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 210 0 1 {name=l74 sig_type=std_logic lab=vsrc}
 C {lab_pin.sym} 1060 180 0 0 {name=l75 sig_type=std_logic lab=pcore}
 C {lab_pin.sym} 1100 150 0 1 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 180 0 1 {name=l77 sig_type=std_logic lab=vdd}
-T {60 uA} 1140 220 0 0 0.2 0.2 {}
+T {120 uA, charges the vcm hold within BIAS} 1140 220 0 0 0.2 0.2 {}
 T {VCM SOURCE} 1040 100 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 360 0 0 {name=MV W=15 L=0.35 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1080 360 0 0 {name=MV W=30 L=0.35 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 330 0 1 {name=l78 sig_type=std_logic lab=vsrc}
 C {lab_pin.sym} 1060 360 0 0 {name=l79 sig_type=std_logic lab=vsrc}
 C {lab_pin.sym} 1100 390 0 1 {name=l80 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1100 360 0 1 {name=l81 sig_type=std_logic lab=vt}
 T {replica of the input pair, body at its source} 1140 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 1080 540 0 0 {name=DV model=model__parasitic__diode_pw2dn area=6e-11 perim=3.2e-5 spiceprefix=X}
+C {capa.sym} 1080 540 0 0 {name=CWELL m=1 value=50f footprint=1206 device="well junction"}
 C {lab_pin.sym} 1080 570 0 1 {name=l82 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1080 510 0 1 {name=l83 sig_type=std_logic lab=vdd}
-T {deep-n-well p-well of the replica} 1140 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 720 0 0 {name=R4 W=0.35 L=3.35 model=res_high_po spiceprefix=X mult=1}
+T {p-well of the replica on its deep n-well, 150 um2 and 50 um at 1.55 V reverse} 1140 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 720 0 0 {name=R4 W=0.69 L=3.35 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 690 0 1 {name=l84 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1080 750 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 720 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {0.22 V at 60 uA, the pair tail voltage} 1140 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 900 0 0 {name=MA W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {0.22 V at 120 uA, the pair tail voltage} 1140 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 900 0 0 {name=MA W=1 L=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 930 0 1 {name=l87 sig_type=std_logic lab=vsrc}
 C {lab_pin.sym} 1060 900 0 0 {name=l88 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1100 870 0 1 {name=l89 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1100 900 0 1 {name=l90 sig_type=std_logic lab=mid}
-T {back-to-back, 0.2 Gohm near zero bias at 27 C, well at the middle node} 1140 940 0 0 0.2 0.2 {}
+T {back-to-back, long for the vcm filter, well at the middle node} 1140 940 0 0 0.2 0.2 {}
 T {VCM FILTER} 1040 820 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MB W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 0 0 0 {name=MB W=1 L=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 1 {name=l91 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1420 0 0 0 {name=l92 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1460 -30 0 1 {name=l93 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1460 0 0 1 {name=l94 sig_type=std_logic lab=mid}
-T {back-to-back, 0.2 Gohm near zero bias at 27 C, well at the middle node} 1500 40 0 0 0.2 0.2 {}
+T {back-to-back, long for the vcm filter, well at the middle node} 1500 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1440 180 0 0 {name=MF1 W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 150 0 1 {name=l95 sig_type=std_logic lab=vsrc}
 C {lab_pin.sym} 1420 180 0 0 {name=l96 sig_type=std_logic lab=fast}
@@ -177,10 +177,10 @@ C {lab_pin.sym} 1420 360 0 0 {name=l100 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} 1460 330 0 1 {name=l101 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1460 360 0 1 {name=l102 sig_type=std_logic lab=vdd}
 T {bypass while fast is high, lvt for 0.95 V at 1.62 V} 1500 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 540 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1440 540 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=20 spiceprefix=X}
 C {lab_pin.sym} 1440 510 0 1 {name=l103 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1440 570 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {2.5 pF hold against the tail coupling through the pair, more costs 20 dB phase margin} 1500 580 0 0 0.2 0.2 {}
+T {5 pF hold, with the long pseudo-resistor an AC ground for the input pair} 1500 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 720 0 0 {name=MI3 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 750 0 1 {name=l105 sig_type=std_logic lab=fastb}
 C {lab_pin.sym} 1420 720 0 0 {name=l106 sig_type=std_logic lab=fast}
@@ -280,3 +280,24 @@ C {lab_pin.sym} 2860 180 0 0 {name=l165 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 2900 210 0 1 {name=l166 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 2900 180 0 1 {name=l167 sig_type=std_logic lab=vss}
 T {bypass while fast is high} 2940 220 0 0 0.2 0.2 {}
+T {WIRE LOADS} 3560 -80 0 0 0.3 0.3 {layer=4}
+C {capa.sym} 3600 0 0 0 {name=CW1 m=1 value=35f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3600 -30 0 1 {name=lw1 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 3600 30 0 1 {name=lw2 sig_type=std_logic lab=vss}
+T {to the OTA tail and the buffer mirrors, 300 um of metal 2} 3660 40 0 0 0.2 0.2 {}
+C {capa.sym} 3600 180 0 0 {name=CW2 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3600 150 0 1 {name=lw3 sig_type=std_logic lab=pbias}
+C {lab_pin.sym} 3600 210 0 1 {name=lw4 sig_type=std_logic lab=vss}
+T {to the folding sources, 250 um of metal 2} 3660 220 0 0 0.2 0.2 {}
+C {capa.sym} 3600 360 0 0 {name=CW3 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3600 330 0 1 {name=lw5 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 3600 390 0 1 {name=lw6 sig_type=std_logic lab=vss}
+T {to the mirror cascodes, 250 um of metal 2} 3660 400 0 0 0.2 0.2 {}
+C {capa.sym} 3600 540 0 0 {name=CW4 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3600 510 0 1 {name=lw7 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 3600 570 0 1 {name=lw8 sig_type=std_logic lab=vss}
+T {to the folded cascodes, 250 um of metal 2} 3660 580 0 0 0.2 0.2 {}
+C {capa.sym} 3600 720 0 0 {name=CW5 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 3600 690 0 1 {name=lw9 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 3600 750 0 1 {name=lw10 sig_type=std_logic lab=vss}
+T {to the input pair gate, 250 um of metal 2} 3660 760 0 0 0.2 0.2 {}

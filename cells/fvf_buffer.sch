@@ -114,3 +114,20 @@ C {lab_pin.sym} 720 690 0 1 {name=l61 sig_type=std_logic lab=x}
 C {lab_pin.sym} 720 750 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {7.2 pF, crossing below the source-impedance pole} 780 760 0 0 0.2 0.2 {}
 T {COMPENSATION} 680 640 0 0 0.3 0.3 {layer=4}
+T {WIRE LOADS} 1460 -80 0 0 0.3 0.3 {layer=4}
+C {capa.sym} 1500 0 0 0 {name=CW1 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 -30 0 1 {name=lw1 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1500 30 0 1 {name=lw2 sig_type=std_logic lab=vss}
+T {from the OTA output, 120 um of metal 2} 1560 40 0 0 0.2 0.2 {}
+C {capa.sym} 1500 180 0 0 {name=CW2 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 150 0 1 {name=lw3 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1500 210 0 1 {name=lw4 sig_type=std_logic lab=vss}
+T {to the ADC input, 250 um of metal 2} 1560 220 0 0 0.2 0.2 {}
+C {capa.sym} 1500 360 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 330 0 1 {name=lw5 sig_type=std_logic lab=x}
+C {lab_pin.sym} 1500 390 0 1 {name=lw6 sig_type=std_logic lab=vss}
+T {M1 drain to Mp, Mf and Cc, 80 um} 1560 400 0 0 0.2 0.2 {}
+C {capa.sym} 1500 540 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1500 510 0 1 {name=lw7 sig_type=std_logic lab=fb_drive}
+C {lab_pin.sym} 1500 570 0 1 {name=lw8 sig_type=std_logic lab=vss}
+T {loop node over Mf, Ms2 and M2, 80 um} 1560 580 0 0 0.2 0.2 {}

@@ -72,3 +72,12 @@ C {lab_pin.sym} 340 540 0 0 {name=l38 sig_type=std_logic lab=drive}
 C {lab_pin.sym} 380 510 0 1 {name=l39 sig_type=std_logic lab=vdd5}
 C {lab_pin.sym} 380 540 0 1 {name=l40 sig_type=std_logic lab=vdd5}
 T {rise under 10 ns into 2 pF} 420 580 0 0 0.2 0.2 {}
+T {WIRE LOADS} 860 -80 0 0 0.3 0.3 {layer=4}
+C {capa.sym} 900 0 0 0 {name=CW1 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 -30 0 1 {name=lw1 sig_type=std_logic lab=in}
+C {lab_pin.sym} 900 30 0 1 {name=lw2 sig_type=std_logic lab=vss}
+T {from the sequencer, 120 um of metal 2} 960 40 0 0 0.2 0.2 {}
+C {capa.sym} 900 180 0 0 {name=CW2 m=1 value=25f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 150 0 1 {name=lw3 sig_type=std_logic lab=out}
+C {lab_pin.sym} 900 210 0 1 {name=lw4 sig_type=std_logic lab=vss}
+T {to the switch gates, 200 um of metal 2} 960 220 0 0 0.2 0.2 {}

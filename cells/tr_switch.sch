@@ -57,3 +57,28 @@ C {lab_pin.sym} 360 150 0 1 {name=l24 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 360 210 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 180 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {50 kohm} 420 220 0 0 0.2 0.2 {}
+T {WIRE LOADS} 860 -80 0 0 0.3 0.3 {layer=4}
+C {capa.sym} 900 0 0 0 {name=CW1 m=1 value=60f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 -30 0 1 {name=lw1 sig_type=std_logic lab=tx}
+C {lab_pin.sym} 900 30 0 1 {name=lw2 sig_type=std_logic lab=vss}
+T {pad to Ma, 300 um of 5 um metal 3} 960 40 0 0 0.2 0.2 {}
+C {capa.sym} 900 180 0 0 {name=CW2 m=1 value=30f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 150 0 1 {name=lw3 sig_type=std_logic lab=s}
+C {lab_pin.sym} 900 210 0 1 {name=lw4 sig_type=std_logic lab=vss}
+T {Ma, Mb and Mc sources, 150 um of wide metal 2} 960 220 0 0 0.2 0.2 {}
+C {capa.sym} 900 360 0 0 {name=CW3 m=1 value=25f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 330 0 1 {name=lw5 sig_type=std_logic lab=rx}
+C {lab_pin.sym} 900 390 0 1 {name=lw6 sig_type=std_logic lab=vss}
+T {Mb to the input capacitor, 200 um of metal 2} 960 400 0 0 0.2 0.2 {}
+C {capa.sym} 900 540 0 0 {name=CW4 m=1 value=35f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 510 0 1 {name=lw7 sig_type=std_logic lab=sw_g}
+C {lab_pin.sym} 900 570 0 1 {name=lw8 sig_type=std_logic lab=vss}
+T {Ma and Mb gate line, 300 um of metal 2} 960 580 0 0 0.2 0.2 {}
+C {capa.sym} 900 720 0 0 {name=CW5 m=1 value=20f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 690 0 1 {name=lw9 sig_type=std_logic lab=rtz_g}
+C {lab_pin.sym} 900 750 0 1 {name=lw10 sig_type=std_logic lab=vss}
+T {Mc gate line, 150 um of metal 2} 960 760 0 0 0.2 0.2 {}
+C {capa.sym} 900 900 0 0 {name=CW6 m=1 value=15f footprint=1206 device="wire load"}
+C {lab_pin.sym} 900 870 0 1 {name=lw11 sig_type=std_logic lab=clamp}
+C {lab_pin.sym} 900 930 0 1 {name=lw12 sig_type=std_logic lab=vss}
+T {Mk gate from the sequencer, 120 um of metal 2} 960 940 0 0 0.2 0.2 {}
