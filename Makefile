@@ -1,19 +1,23 @@
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 HD_LIB := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 HD_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SEQUENCER := build/sequencer/sequencer.spice
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists sequencer system test pytest signoff clean
+.PHONY: all netlists sequencer layout layout_picture system test pytest signoff clean
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +35,20 @@ $(SEQUENCER): rtl/sequencer.sv scripts/synth_sequencer.ys scripts/verilog_to_spi
 	HD_LIB=$(HD_LIB) yosys -q -l build/sequencer/yosys.log -s scripts/synth_sequencer.ys
 	$(PYTHON) scripts/verilog_to_spice.py build/sequencer/sequencer.json $(HD_SPICE) $@
 
+layout: $(LAYOUTS)
+
+# Magic goes on after a Tcl error, so a layout only counts if the script got to its end
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
+
+layout_picture: doc/preamp_core.png
+
+doc/preamp_core.png: scripts/render_layout.py $(LAYOUTS)
+	$(PYTHON_EXE) scripts/render_layout.py $@ $(LAYOUTS)
+
 # main job: the whole receive path at the typical corner
 system: all
 	signoff sim signoff/areta.toml system --corner tt --samples 0
@@ -38,8 +56,9 @@ system: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, even after one has failed
 signoff: all
-	signoff run signoff/areta.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all pytest signoff
 
