@@ -8,8 +8,9 @@ flipped-voltage-follower buffer drives the ADC's 2 pF sampling capacitor, a beta
 feeds every block, and a small sequencer gives a defined power-down and wake-up.
 
 The whole receive path is built as first-cut transistors and works at the typical corner. Corners,
-mismatch, the layout of the preamplifier core, the model and the sequencer's own checks are not
-done yet; `signoff/pending` lists them with every figure that is not met.
+mismatch, the OTA's layout, the model and the sequencer's own checks are not done yet;
+`signoff/pending` lists them with every figure that is not met. The capacitor bank and the reset
+switch of the preamplifier core are drawn in Magic and signed off in `signoff/preamp_core.toml`.
 
 ```
           VDD5                                          VDD (1.8 V)
@@ -30,7 +31,7 @@ done yet; `signoff/pending` lists them with every figure that is not met.
 Every figure below is from the schematic with estimated wire loads, at the typical corner (tt,
 1.8 V and 5.0 V, 27 C, or 0 C and 85 C where the row asks for both temperatures). They come from
 the whole `signoff run signoff/areta.toml` on commit 9f2c086 (22 December). The vcm rows come from
-the corrected frozen-vcm check run on the waveforms of that run (see the notes). No figure is from an extracted layout or from the model yet.
+the corrected frozen-vcm check run on the waveforms of that run (see the notes). No figure in this table is from an extracted layout or from the model.
 
 | row | limit | figure at tt | bench |
 |---|---|---|---|
@@ -61,18 +62,20 @@ stands in `signoff/pending`.
 
 ## Use
 
-The project needs ngspice 45, xschem, Yosys with `read_slang`, the sky130A PDK under `$PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last
+The project needs ngspice 45, xschem, Magic, Yosys with `read_slang`, the sky130A PDK under
+`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The layout
+picture needs Python with the `klayout` module (`$PYTHON_EXE`). Only a run whose last
 line is SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the run ends
 SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
 | `make system` | builds every netlist and runs the whole-circuit bench at typical |
-| `make test` | builds every netlist, runs the pytest suite and the whole `signoff run signoff/areta.toml` |
+| `make test` | builds everything, runs the pytest suite and the whole `signoff run` on each configuration in `signoff/` |
+| `make layout_picture` | renders the drawn cells into `doc/preamp_core.png` |
 
-`make` alone netlists the xschem cells into `build/xschem/` and synthesises the sequencer to
-sky130_fd_sc_hd cells in `build/sequencer/`.
+`make` alone netlists the xschem cells into `build/xschem/`, synthesises the sequencer to
+sky130_fd_sc_hd cells in `build/sequencer/` and runs the layout scripts into `build/layout/`.
 
 ## Blocks
 
@@ -86,7 +89,7 @@ synthesised by Yosys and turned into a transistor-level netlist of kit cells by
 | T/R switch | cells/tr_switch.sch | tx rx sw_g rtz_g clamp vdd5 vss |
 | level shifter (two instances) | cells/level_shifter.sch | in out vdd vdd5 vss |
 | OTA | cells/ota.sch | inp inn out nbias pbias ncas pcas pd vdd vss |
-| capacitor bank | cells/cap_bank.sch | rx inn out g0 g1 vcm vdd vss |
+| capacitor bank | cells/cap_bank.sch | rx inn out g0 g1 vdd vss |
 | pseudo-resistor and reset switch | cells/reset_pr.sch | inn out rst rstb vdd vss |
 | buffer | cells/fvf_buffer.sch | in out nbias pd vdd vss fb_drive fb_gate |
 | bias | cells/beta_bias.sch | bias_en fast nbias pbias ncas pcas vcm vdd vss |
@@ -103,6 +106,24 @@ The buffer's `fb_drive` and `fb_gate` close its local loop. The level above join
 | 01 | 2 C_u | 26 dB |
 | 11 | 4 C_u | 20 dB |
 | 10 | 3 C_u | 22.5 dB |
+
+## Layout
+
+The preamplifier core is laid out by one Magic Tcl script per cell in `layout/`, from the kit's
+device generators, into `build/layout/CELL.gds`. The OTA is not drawn yet. `signoff/preamp_core.toml`
+(kind analog) judges the drawn cells and the `core_loop` bench, the 20 dB loop of `loop` with the
+buffer, bias, T/R switch and level shifters included as schematics by the deck itself.
+
+| cell | DRC | LVS | area | wiring |
+|---|---|---|---|---|
+| cap_bank | no violation | match | 140.2 x 178.5 um (25029 um2) | 1126 fF |
+| reset_pr | no violation | match | 36.3 x 17.7 um (644 um2) | 63.9 fF |
+
+With the schematic OTA, the extracted cells give the 20 dB loop 59.5 to 62.7 degrees of phase margin
+over the corners at 0 C and 85 C. The notes `cap_bank-layout.md`, `reset_pr-layout.md` and
+`preamp_core-gmin.md` in `doc/notes/` give the floorplans and what was changed on the way.
+
+![drawn capacitor bank and reset switch](doc/preamp_core.png)
 
 ## Sequencer
 

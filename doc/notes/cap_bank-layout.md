@@ -1,0 +1,35 @@
+# Capacitor bank layout
+
+The bank is drawn by `layout/cap_bank.tcl` from the kit's generators: one cap_mim_m3_1 unit of 11 by 11 um, placed 45 times inside a ring of 32 dummy units, and the ten gain-code devices in a row below the array, each inside its own guard ring. The 5 by 9 array is odd both ways, so C_S takes the centre unit and the other 40 C_S units come in pairs about it. The four C_F units sit next to the centre: CF0 (out) and CF1 (f1) left and right, the two CF2 units (f2) above and below. The 20 dB and 26 dB codes are then exactly common-centroid with C_S, and CF0 alone is one pitch off centre. A different C_S count only needs `cs_units` changed, and any unit left over inside the array is shorted and tied to rx.
+
+| layer | use |
+|---|---|
+| metal3 | bottom plates (the generator's) |
+| metal4 | top plates, bottom-plate contacts, dummy ring, buses at the switch row and the inn bus |
+| metal5 | one rx line and one inn line over every column, the out, f1 and f2 lines in the channels, rx bus |
+| metal1 to metal3 | finger straps and risers in the switch row |
+
+Every dummy has its plates joined. The ring rows join across the channels and the ring columns strip to strip, so the ring is one metal4 net, taken to the vss bus at both lower corners.
+
+## Results
+
+From `signoff run signoff/preamp_core.toml`:
+
+| check | figure |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation |
+| LVS | 14 devices and 7 ports match |
+| size | 140.2 by 178.5 um, 25029 um2 (cap_bank.area_um2) |
+| wiring | 1126 fF (cap_bank.wiring_fF) |
+
+The largest wiring capacitances are inn to rx (618 fF), inn to vss (202 fF, the C_S bottom plates) and rx to vss (64 fF). Of inn to out, 17.3 fF, about 15 fF is the overlap that the extraction counts on every unit (below), and about 2 fF is routing.
+
+## Plate lines next to inn
+
+The first draw had a 18 um column pitch, with the out, f1 and f2 lines 1.65 um from the inn line of their column. Their coupling to inn came to about 5 fF each, which adds straight to C_F in the codes that use the unit (2% of C_u, 0.17 dB at 32 dB). We widened the pitch to 21 um and put each plate line next to the rx line of the next column instead. The routing part is now about 2 fF.
+
+## Traps
+
+- Magic can't stack via4 on the MiM contact (mimcc and via4 share the metal4 plane), and a via4 painted there removes the contact under it. Each top plate therefore reaches metal5 through a metal4 pad in the gap above its unit.
+- The MOS generator's guard ring with contacts on all four sides gives mcon width and spacing errors at its corners. The switches use contacts on the left and right sides only (`viagl 100 viagr 100`), and the body is taken from the left side.
+- Magic's extraction counts the metal4 to metal3 overlap over a MiM unit as wiring, on top of the device's own value. A lone 11 um unit extracts with 11.4 fF between its plates (4.5% of C_u). Every unit gets the same, so the gain ratio moves by under 0.02 dB, but the extracted C_S and C_F read high. It is listed in `signoff/pending`.
