@@ -1,5 +1,8 @@
 ARETA drawn preamplifier core, loop gain by Tian's method at the 20 dB code
 .include $ROOT/benches/include/adc_load.spice
+
+* The blocks that stay schematics are included here. Listed as cells with no layout, they would
+* keep the row on the schematic for good.
 .include $ROOT/build/xschem/beta_bias.spice
 .include $ROOT/build/xschem/fvf_buffer.spice
 .include $ROOT/build/xschem/level_shifter.spice
