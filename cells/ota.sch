@@ -21,14 +21,14 @@ C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {3.2 mA with its drain at 0.25 V, 45 times the nbias diode} 60 40 0 0 0.2 0.2 {}
 T {TAIL} -40 -80 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=M1 W=420 L=0.35 nf=84 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=M1 W=440 L=0.35 nf=88 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l5 sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 180 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 210 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 180 0 1 {name=l8 sig_type=std_logic lab=tail}
 T {26 mS at 1.6 mA for the noise budget, body at its source} 60 220 0 0 0.2 0.2 {}
 T {INPUT PAIR} -40 100 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 360 0 0 {name=M2 W=420 L=0.35 nf=84 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 360 0 0 {name=M2 W=440 L=0.35 nf=88 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l9 sig_type=std_logic lab=fb}
 C {lab_pin.sym} -20 360 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 390 0 1 {name=l11 sig_type=std_logic lab=tail}
