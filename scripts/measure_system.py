@@ -42,6 +42,8 @@ HOLD_DELAY = 6e-9
 VCM_HOLD_DELAY = 50e-9
 REFERENCE_SETTLED = 500e-9
 MIN_AMPLITUDE = 1e-6
+STEP_BEFORE = 100e-9
+STEP_AFTER = (150e-9, 350e-9)
 
 
 def load(path):
@@ -117,6 +119,15 @@ def frozen_vcm_error(waves, fast_fall):
             - value_at(time, waves["vcm_ref"], fast_fall + REFERENCE_SETTLED))
 
 
+# RESET STEP
+def reset_step(instants, samples, release):
+    """Output step that the reset switch's own charge leaves once the reset opens."""
+    before = window_mean(instants, samples, release - STEP_BEFORE, release, "before the reset release")
+    after = window_mean(instants, samples, release + STEP_AFTER[0], release + STEP_AFTER[1],
+                        "after the reset release")
+    return after - before
+
+
 # JUNCTIONS
 def junction_forward(waves, start, stop):
     """Highest forward voltage of each switch junction (anode minus cathode) between start and stop."""
@@ -159,12 +170,15 @@ def measure(waves, echo_start):
     figures["settled_out_v"] = settled
     reset_release = first_crossing(time, waves["rst"], logic, rising=False, after=pd_release, what="reset release")
     figures["rx_at_release_mv"] = value_at(time, waves["rx"], reset_release) * 1e3
+    figures["reset_step_mv"] = reset_step(instants, samples, reset_release) * 1e3
     figures["ready_before_transmit"] = 1.0 if value_at(time, waves["ready"], tx_en_rise) > logic else 0.0
 
     # power while listening
     listening = (time >= pd_release + SETTLED_AFTER) & (time < tx_en_rise)
     power = waves["vdd"][listening] * waves["idd"][listening] + waves["vdd5"][listening] * waves["idd5"][listening]
     figures["active_mw"] = float(np.mean(power)) * 1e3
+    figures["supply_ma"] = float(np.mean(waves["idd"][listening] + waves["idd5"][listening])) * 1e3
+    figures["vcm_v"] = value_at(time, waves["vcm"], tx_en_rise)
 
     # recovery
     tx_en_fall = first_crossing(time, waves["tx_en"], logic, rising=False, after=tx_en_rise, what="TX_EN fall")

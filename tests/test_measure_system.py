@@ -19,8 +19,11 @@ def step(time, when, low, high, edge=1e-9):
     return low + (high - low) * np.clip((time - when) / edge, 0, 1)
 
 
+RESET_RELEASE = 0.85e-6 + 13 * 25e-9
+
+
 def synthetic(tau_wake=0.2e-6, tau_recover=0.2e-6, vcm_error=1e-3, gain_db=32.0, middle_dip=-0.2,
-              rx_dip=-0.1, tx_dip=-0.4):
+              rx_dip=-0.1, tx_dip=-0.4, reset_step=0.0):
     time = np.arange(0, END, STEP)
     clock = VDD * ((time % 25e-9) < 12.5e-9)
     pd = step(time, 0.5e-6, VDD, 0)
@@ -37,6 +40,7 @@ def synthetic(tau_wake=0.2e-6, tau_recover=0.2e-6, vcm_error=1e-3, gain_db=32.0,
     after = time > 6.65e-6
     out = out + np.where(after, 0.1 * np.exp(-(time - 6.65e-6) / tau_recover), 0.0)
     out = out + np.where((time > 5.9e-6) & ~after, 0.3, 0.0)
+    out = out + np.where(time > RESET_RELEASE + 20e-9, reset_step, 0.0)
 
     tx_amplitude = 3.75e-3
     tone = np.where(time > ECHO, np.sin(2 * math.pi * 10e6 * (time - ECHO)), 0.0)
@@ -127,7 +131,18 @@ def test_short_return_is_an_error():
 
 
 def test_active_power():
-    assert ms.measure(synthetic(), ECHO)["active_mw"] == pytest.approx(1.8 * 2 + 5 * 1e-3, rel=1e-3)
+    figures = ms.measure(synthetic(), ECHO)
+    assert figures["active_mw"] == pytest.approx(1.8 * 2 + 5 * 1e-3, rel=1e-3)
+    assert figures["supply_ma"] == pytest.approx(2.001, rel=1e-3)
+    assert figures["vcm_v"] == pytest.approx(0.901, abs=1e-4)
+
+
+def test_reset_step_keeps_its_sign():
+    up = ms.measure(synthetic(tau_wake=0.05e-6, reset_step=8e-3), ECHO)["reset_step_mv"]
+    down = ms.measure(synthetic(tau_wake=0.05e-6, reset_step=-3e-3), ECHO)["reset_step_mv"]
+    assert up == pytest.approx(8, abs=0.1)
+    assert down == pytest.approx(-3, abs=0.1)
+    assert ms.measure(synthetic(tau_wake=0.05e-6), ECHO)["reset_step_mv"] == pytest.approx(0, abs=0.1)
 
 
 def test_frozen_vcm_withholds_the_wakeup():
