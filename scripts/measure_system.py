@@ -168,6 +168,7 @@ def measure(waves, echo_start):
     if abs(vcm_error) <= VCM_TOLERANCE:
         figures["wakeup_us"] = wakeup * 1e6
     figures["settled_out_v"] = settled
+    figures["out_dc_mv"] = settled * 1e3
     reset_release = first_crossing(time, waves["rst"], logic, rising=False, after=pd_release, what="reset release")
     figures["rx_at_release_mv"] = value_at(time, waves["rx"], reset_release) * 1e3
     figures["reset_step_mv"] = reset_step(instants, samples, reset_release) * 1e3

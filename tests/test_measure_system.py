@@ -137,6 +137,12 @@ def test_active_power():
     assert figures["vcm_v"] == pytest.approx(0.901, abs=1e-4)
 
 
+def test_listening_level_in_millivolts():
+    figures = ms.measure(synthetic(tau_wake=0.05e-6, reset_step=-3e-3), ECHO)
+    assert figures["out_dc_mv"] == pytest.approx(397, abs=0.5)
+    assert figures["settled_out_v"] == pytest.approx(0.397, abs=5e-4)
+
+
 def test_reset_step_keeps_its_sign():
     up = ms.measure(synthetic(tau_wake=0.05e-6, reset_step=8e-3), ECHO)["reset_step_mv"]
     down = ms.measure(synthetic(tau_wake=0.05e-6, reset_step=-3e-3), ECHO)["reset_step_mv"]
