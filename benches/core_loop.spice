@@ -22,7 +22,7 @@ rrst low_src rst 50
 rg0 high_src g0 50
 rg1 high_src g1 50
 xbias bias_en fast nbias pbias ncas pcas vcm vdd 0 beta_bias
-xrstb rst 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2
+xrstb rst 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_4
 xota vcm inn ota_out nbias pbias ncas pcas pd vdd 0 ota
 xbuf ota_out buf_out nbias pd vdd 0 buf_fb buf_fb fvf_buffer
 xadc buf_out 0 adc_load

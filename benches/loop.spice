@@ -15,7 +15,7 @@ rrst low_src rst 50
 rg0 high_src g0 50
 rg1 high_src g1 50
 xbias bias_en fast nbias pbias ncas pcas vcm vdd 0 beta_bias
-xrstb rst 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2
+xrstb rst 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_4
 xota vcm inn ota_out nbias pbias ncas pcas pd vdd 0 ota
 xbuf ota_out buf_out nbias pd vdd 0 buf_fb buf_fb fvf_buffer
 xadc buf_out 0 adc_load
@@ -39,7 +39,7 @@ rrst_r high_src rst_r 50
 rg0_r low_src g0_r 50
 rg1_r low_src g1_r 50
 xbias_r bias_en_r fast_r nbias_r pbias_r ncas_r pcas_r vcm_r vdd 0 beta_bias
-xrstb_r rst_r 0 0 vdd vdd rstb_r sky130_fd_sc_hd__inv_2
+xrstb_r rst_r 0 0 vdd vdd rstb_r sky130_fd_sc_hd__inv_4
 xota_r vcm_r inn_r ota_out_r nbias_r pbias_r ncas_r pcas_r pd_r vdd 0 ota
 xbuf_r ota_out_r buf_out_r nbias_r pd_r vdd 0 buf_fb_r buf_fb_r fvf_buffer
 xadc_r buf_out_r 0 adc_load

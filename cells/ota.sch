@@ -14,44 +14,44 @@ C {ipin.sym} -300 180 0 0 {name=p7 lab=pcas}
 C {ipin.sym} -300 210 0 0 {name=p8 lab=pd}
 C {iopin.sym} -300 240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -300 270 0 0 {name=p10 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=720 L=1 nf=360 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT W=640 L=1 nf=320 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {3.2 mA with its drain at 0.25 V, 45 times the nbias diode} 60 40 0 0 0.2 0.2 {}
+T {2.85 mA with its drain at 0.25 V, 40 times the nbias diode} 60 40 0 0 0.2 0.2 {}
 T {TAIL} -40 -80 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=M1 W=440 L=0.35 nf=88 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 180 0 0 {name=M1 W=400 L=0.35 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l5 sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 180 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 210 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 180 0 1 {name=l8 sig_type=std_logic lab=tail}
-T {26 mS at 1.6 mA for the noise budget, body at its source} 60 220 0 0 0.2 0.2 {}
+T {23 mS at 1.4 mA for the noise budget, body at its source} 60 220 0 0 0.2 0.2 {}
 T {INPUT PAIR} -40 100 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 360 0 0 {name=M2 W=440 L=0.35 nf=88 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 360 0 0 {name=M2 W=400 L=0.35 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l9 sig_type=std_logic lab=fb}
 C {lab_pin.sym} -20 360 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 390 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 360 0 1 {name=l12 sig_type=std_logic lab=tail}
-T {26 mS at 1.6 mA for the noise budget, body at its source} 60 400 0 0 0.2 0.2 {}
+T {23 mS at 1.4 mA for the noise budget, body at its source} 60 400 0 0 0.2 0.2 {}
 C {capa.sym} 0 540 0 0 {name=CWELL m=1 value=0.33p footprint=1206 device="well junction"}
 C {lab_pin.sym} 0 570 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 0 510 0 1 {name=l14 sig_type=std_logic lab=vdd}
 T {p-well of the pair on its deep n-well, 1200 um2 and 160 um at 1.55 V reverse; the kit diode at that area stops ngspice} 60 580 0 0 0.2 0.2 {}
 T {INPUT WELL} -40 460 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MP1 W=1000 L=1 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MP1 W=900 L=1 nf=180 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l15 sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 720 0 0 {name=l16 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 690 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 720 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {1.8 mA, 10.4 times the 200 uA pbias diode, wide for 0.3 V at 1.62 V} 60 760 0 0 0.2 0.2 {}
+T {1.65 mA, 9.4 times the 200 uA pbias diode, wide for 0.3 V at 1.62 V} 60 760 0 0 0.2 0.2 {}
 T {FOLDING SOURCES} -40 640 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MP2 W=1000 L=1 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MP2 W=900 L=1 nf=180 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l19 sig_type=std_logic lab=fb}
 C {lab_pin.sym} -20 900 0 0 {name=l20 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 870 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 900 0 1 {name=l22 sig_type=std_logic lab=vdd}
-T {1.8 mA, 10.4 times the 200 uA pbias diode, wide for 0.3 V at 1.62 V} 60 940 0 0 0.2 0.2 {}
+T {1.65 mA, 9.4 times the 200 uA pbias diode, wide for 0.3 V at 1.62 V} 60 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 0 0 0 {name=MC1 W=320 L=0.85 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 30 0 1 {name=l23 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 340 0 0 0 {name=l24 sig_type=std_logic lab=pcas}
@@ -137,11 +137,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 360 0 0 {name=CC model=cap_mim_m3_1 W=11 
 C {lab_pin.sym} 1080 330 0 1 {name=l75 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1080 390 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {1 pF output load, sets the 20 dB crossover} 1140 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 540 0 0 {name=RZ W=2.85 L=4.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 540 0 0 {name=RZ W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 510 0 1 {name=l77 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1080 570 0 1 {name=l78 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1060 540 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {600 ohm lead, keeps the reset loop's switch pole off the load} 1140 580 0 0 0.2 0.2 {}
+T {900 ohm lead, keeps the reset loop's switch pole off the load} 1140 580 0 0 0.2 0.2 {}
 T {COMPENSATION} 1040 280 0 0 0.3 0.3 {layer=4}
 T {WIRE LOADS} 1460 -80 0 0 0.3 0.3 {layer=4}
 C {capa.sym} 1500 0 0 0 {name=CW1 m=1 value=15f footprint=1206 device="wire load"}

@@ -3,5 +3,5 @@
 xota vcm inn out nbias pbias ncas pcas pd vdd vss ota
 xcap rx inn out g0 g1 vdd vss cap_bank
 xrst inn out rst rstb vdd vss reset_pr
-xrstb rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_2
+xrstb rst vss vss vdd vdd rstb sky130_fd_sc_hd__inv_4
 .ends preamp
