@@ -13,36 +13,36 @@ C {opin.sym} -300 150 0 0 {name=p6 lab=pcas}
 C {opin.sym} -300 180 0 0 {name=p7 lab=vcm}
 C {iopin.sym} -300 210 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=32 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ncore}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ncore}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {unit device of the 10 uA convention} 60 40 0 0 0.2 0.2 {}
+T {16 units of the 10 uA convention, wide for matching} 60 40 0 0 0.2 0.2 {}
 T {BETA MULTIPLIER CORE} -40 -80 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=M2 W=8 L=1 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 180 0 0 {name=M2 W=128 L=1 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l5 sig_type=std_logic lab=pcore}
 C {lab_pin.sym} -20 180 0 0 {name=l6 sig_type=std_logic lab=ncore}
 C {lab_pin.sym} 20 210 0 1 {name=l7 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 20 180 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {K = 4} 60 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=RS W=0.35 L=8.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 360 0 0 {name=RS W=5.73 L=8.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 330 0 1 {name=l9 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 0 390 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 360 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {sets 10 uA} 60 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 540 0 0 {name=MP1 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sets 160 uA} 60 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 540 0 0 {name=MP1 W=64 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l12 sig_type=std_logic lab=ncore}
 C {lab_pin.sym} -20 540 0 0 {name=l13 sig_type=std_logic lab=pcore}
 C {lab_pin.sym} 20 510 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 540 0 1 {name=l15 sig_type=std_logic lab=vdd}
-T {10 uA mirror} 60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MP2 W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {160 uA mirror} 60 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MP2 W=64 L=1 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l16 sig_type=std_logic lab=pcore}
 C {lab_pin.sym} -20 720 0 0 {name=l17 sig_type=std_logic lab=pcore}
 C {lab_pin.sym} 20 690 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 720 0 1 {name=l19 sig_type=std_logic lab=vdd}
-T {10 uA mirror} 60 760 0 0 0.2 0.2 {}
+T {160 uA mirror} 60 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MS1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 930 0 1 {name=l20 sig_type=std_logic lab=su}
 C {lab_pin.sym} -20 900 0 0 {name=l21 sig_type=std_logic lab=enb}
@@ -147,11 +147,11 @@ C {capa.sym} 1080 540 0 0 {name=CWELL m=1 value=50f footprint=1206 device="well 
 C {lab_pin.sym} 1080 570 0 1 {name=l82 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1080 510 0 1 {name=l83 sig_type=std_logic lab=vdd}
 T {p-well of the replica on its deep n-well, 150 um2 and 50 um at 1.55 V reverse} 1140 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 720 0 0 {name=R4 W=0.69 L=3.35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1080 720 0 0 {name=R4 W=1.41 L=8.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 690 0 1 {name=l84 sig_type=std_logic lab=vt}
 C {lab_pin.sym} 1080 750 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1060 720 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {0.22 V at 120 uA, the pair tail voltage} 1140 760 0 0 0.2 0.2 {}
+T {0.22 V at 120 uA, the pair tail voltage, wide for matching} 1140 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1080 900 0 0 {name=MA W=1 L=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1100 930 0 1 {name=l87 sig_type=std_logic lab=vsrc}
 C {lab_pin.sym} 1060 900 0 0 {name=l88 sig_type=std_logic lab=mid}
