@@ -14,7 +14,7 @@ The input pair's gate capacitance couples the tail node onto vcm. Any noise on t
 | 5 pF | 11.29 | 54.38 | -0.34 / -1.33 |
 | 10 pF | 11.03 | | -7.72 / -39.3 |
 
-The 2.5 pF row is the final design. The other rows have earlier filter sizes (pbias 1 Mohm, and 1 Mohm on every line for 10 pF). At 2.5 pF the first filter sizes gave the same noise within 0.01 uVrms.
+The 2.5 pF row was the first landing's design. The other rows have earlier filter sizes (pbias 1 Mohm, and 1 Mohm on every line for 10 pF). At 2.5 pF the first filter sizes gave the same noise within 0.01 uVrms.
 
 ## What limits it
 
