@@ -14,9 +14,10 @@ The diode's junction capacitance is right in AC (0.33 pF for the pair's well at 
 but its currents are not conserved in a transient. With the anode ramped from a source and the
 cathode on another, the current read at the anode was 0 or -244 uA (2^-12 A) while the cathode
 carried the expected 0.19 uA. The error scales with the area, and with the area written in m2
-(6e-10) the two currents agree. The model's ohmic resistance is given per m2 (900e-12) and the
-area per um2, so the diode's internal conductance is of the order of 1e12 S, and the matrix loses
-its last digits at that node. We did not find a set of ngspice options that converged in every
+(6e-10) the two currents agree. We think the cause is the model's ohmic resistance, which is written
+for an area in m2 (rs = 900e-12) while the area is taken in um2, so the diode's internal
+conductance comes out near 1e12 S and the matrix loses its last digits at that node. We did not
+confirm this inside ngspice. We did not find a set of ngspice options that converged in every
 run (itl1, itl4, gminsteps, srcsteps and rshunt were tried).
 
 ## Fix
