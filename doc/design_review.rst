@@ -99,3 +99,111 @@ how the design answers it and where it is checked. "Listed" means the check is n
      - The system bench compares VCM with its final DC value (the divider tap, which VCM equals at DC)
        when fast falls, and gives no ``wakeup_us`` unless VCM is within 5 mV of it.
      - ``system`` bench: ``vcm_error_mv``, held by the project row vcm_frozen at every corner.
+
+First landing
+-------------
+
+The first landing was read against its netlists and waveforms, with the noise testbench run at
+every corner, the sequencer's RTL and gate netlist in Icarus and OpenSTA, and whole-circuit cases
+that the testbenches did not hold. L1, L7 to L10 and L14 are answered by the corner and layout work;
+L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - L1
+     - Noise at fast_hot and 85 C is 26.3 uVrms against 15, because VCM on 2.5 pF is no AC ground
+       and the bias core's noise reaches the pair's non-inverting input.
+     - high
+     - VCM is held on 5 pF behind a pseudo-resistor four times longer, and the OTA runs at 2.85 mA
+       with a 23 mS pair. The bias core is no longer among the largest contributions.
+     - ``noise`` bench at every corner, 0 and 85 C (row noise); the stretch is printed at tt.
+   * - L2
+     - A gain code changed while listening switches a charged spare capacitor onto the summing
+       node, and the output is lost for about a millisecond.
+     - high
+     - Listed: the sequencer latches G[1:0] and passes it on only while the reset is held.
+     - Listed: a whole-circuit run with the code changed while listening, then a transmit.
+   * - L3
+     - TX_EN raised in power-down opens the pair late with the clock running and never with it
+       stopped.
+     - high
+     - Listed: TX_EN puts the switch controls in their transmit setting without the clock.
+     - Listed: whole-circuit runs with TX_EN in power-down, clock running and stopped.
+   * - L4
+     - TX_EN or PD at a clock edge can load a mixed state code.
+     - high
+     - Listed: PD and TX_EN synchronised before the state register.
+     - Listed: the sequencer's own bench with PD and TX_EN at every phase.
+   * - L5
+     - The plain AND clock gate fails its hold check and passes runt edges.
+     - medium
+     - Listed: the kit's clock-gating cell.
+     - Listed: the flow's timing; ``powerdown`` with the clock running.
+   * - L6
+     - With PD low during the supply ramp the flip-flops start anywhere, READY possibly high.
+     - medium
+     - Listed: PD high during power-up, stated in the datasheet.
+     - Listed: the Icarus reset test, failing on any unknown output.
+   * - L7
+     - The whole CI takes 52 minutes against 30, and one mismatch sample of the whole-circuit bench
+       28 minutes.
+     - high
+     - RUNTIME_FIX
+     - The whole CI on a clean clone, timed, with the slowest single run (see the notes on the
+       whole-circuit bench's run time).
+   * - L8
+     - No schematic carries wire loads, and the OTA's and the bias's well diodes are given in m2,
+       so those wells have no capacitance.
+     - medium
+     - Every schematic cell carries estimated wire loads, one per long net, with their basis. The
+       drawn OTA, capacitor bank and reset switch drop theirs. The OTA's and the bias's wells are
+       their junction capacitance, because the kit's diode at its real area stops ngspice (see the
+       note on the well diode). The T/R switch and the buffer keep the kit's diodes.
+     - WIRE_TABLE
+   * - L9
+     - The noise bench's transducer is 8.5 ohm in series with 2.5 nF, not the Butterworth-Van
+       Dyke model.
+     - low
+     - The ``noise`` bench puts the whole model in series with the source. At tt and 0 C this
+       moved the figure from 10.91 to 10.66 uVrms (with the 20 pF vcm trial in place).
+     - ``noise`` bench.
+   * - L10
+     - The OTA's gain is 59.2 dB at slow_cold and 85 C against the 66 dB of the budget, and the
+       reset switch steps the output by about 10 mV.
+     - low
+     - Longer mirror, cascodes at their replica's density and C_S at 42 units. The OTA's gain is
+       62.1 to 66.0 dB and every gain error stays at least 0.15 dB inside its limit. The reset
+       step depends on the switch size and on its driver (see the note on the reset step).
+     - ``gain`` bench at every corner, 0 and 85 C, with ``ota_dc_gain_db``; ``system`` bench's
+       ``reset_step_mv``.
+   * - L11
+     - With PD high and the clock stopped during the supply ramp, the flip-flops start in any code
+       and the macro draws about 3 mA.
+     - high
+     - Listed: PD forces OFF asynchronously on every flip-flop.
+     - Listed: reset test from an arbitrary start; ``powerdown`` with the clock stopped.
+   * - L12
+     - A gain code written in UNCLAMP is loaded on the edge that opens the reset.
+     - high
+     - Listed: the code is loaded only while fast is high.
+     - Listed: sequencer bench with G changed in every state.
+   * - L13
+     - A TX_EN pulse between two clock edges releases the switch without RETURN or RELEASE.
+     - medium
+     - Listed: a transmit-request flip-flop set by TX_EN.
+     - Listed: sequencer bench with short TX_EN pulses in every state.
+   * - L14
+     - Mismatch sample 6 runs hot (VCM 79 mV high, 40% more current) and takes 28 minutes through
+       Newton failures; the flip-flops' internal nodes float.
+     - medium
+     - The bias core is 16 times wider at 160 uA, which halved the spread of VCM and current over
+       the ten samples (see the note on vcm as an AC ground). SAMPLE_FIX
+     - The ten ``system`` samples print ``vcm_v`` and ``supply_ma``; project rows
+       gain_32db_mismatch and output_dc_mismatch in the same samples.
