@@ -1,7 +1,7 @@
 # SIZES
 set unit_side 11        ;# um, one C_u of cap_mim_m3_1
-set cs_units 41
-set columns 5
+set cs_units 42
+set columns 7
 set pitch_x 21
 set pitch_y [expr {$unit_side + 2.0}]
 

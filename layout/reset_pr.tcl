@@ -1,10 +1,10 @@
 # SIZES
 # name device w l nf source drain gate body; w is per finger
 set switches {
-    DN nfet_01v8_lvt 4 0.15 2 inn inn rstb vss
-    SN nfet_01v8_lvt 4 0.15 4 out inn rst  vss
-    SP pfet_01v8_lvt 4 0.35 8 out inn rstb vdd
-    DP pfet_01v8_lvt 4 0.35 4 inn inn rst  vdd
+    DN nfet_01v8_lvt 4 0.15 8  inn inn rstb vss
+    SN nfet_01v8_lvt 4 0.15 16 out inn rst  vss
+    SP pfet_01v8_lvt 4 0.35 32 out inn rstb vdd
+    DP pfet_01v8_lvt 4 0.35 16 inn inn rst  vdd
 }
 set pseudo_w 1          ;# MA and MB share their middle diffusion
 set pseudo_l 0.35

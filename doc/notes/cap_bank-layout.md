@@ -1,6 +1,8 @@
 # Capacitor bank layout
 
-The bank is drawn by `layout/cap_bank.tcl` from the kit's generators: one cap_mim_m3_1 unit of 11 by 11 um, placed 45 times inside a ring of 32 dummy units, and the ten gain-code devices in a row below the array, each inside its own guard ring. The 5 by 9 array is odd both ways, so C_S takes the centre unit and the other 40 C_S units come in pairs about it. The four C_F units sit next to the centre: CF0 (out) and CF1 (f1) left and right, the two CF2 units (f2) above and below. The 20 dB and 26 dB codes are then exactly common-centroid with C_S, and CF0 alone is one pitch off centre. A different C_S count only needs `cs_units` changed, and any unit left over inside the array is shorted and tied to rx.
+The bank is drawn by `layout/cap_bank.tcl` from the kit's generators: one cap_mim_m3_1 unit of 11 by 11 um, placed 49 times in a 7 by 7 array inside a ring of 32 dummy units, and the ten gain-code devices in a row below the array, each inside its own guard ring. The four C_F units sit next to the centre: CF0 (out) and CF1 (f1) left and right, the two CF2 units (f2) above and below. C_S has 42 units, an even count, so the centre unit is a spare and the C_S units come in 21 pairs about it. The 20 dB and 26 dB codes are then exactly common-centroid with C_S, and CF0 alone is one pitch off centre. A different C_S count only needs `cs_units` changed, and any unit left over inside the array (here the centre and two opposite corners) is shorted and tied to rx.
+
+With 41 units the bank was a 5 by 9 array. At 42 units that shape leaves no room, and five columns would need 11 rows with eight spares, so the array went to seven columns. It is squarer and holds only three spares.
 
 | layer | use |
 |---|---|
@@ -19,10 +21,10 @@ From `signoff run signoff/preamp_core.toml`:
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
 | LVS | 14 devices and 7 ports match |
-| size | 140.2 by 178.5 um, 25029 um2 (cap_bank.area_um2) |
-| wiring | 1126 fF (cap_bank.wiring_fF) |
+| size | 182.2 by 152.5 um, 27786 um2 (cap_bank.area_um2) |
+| wiring | 1214 fF (cap_bank.wiring_fF) |
 
-The largest wiring capacitances are inn to rx (618 fF), inn to vss (202 fF, the C_S bottom plates) and rx to vss (64 fF). Of inn to out, 17.3 fF, about 15 fF is the overlap that the extraction counts on every unit (below), and about 2 fF is routing.
+The largest wiring capacitances are inn to rx (679 fF), inn to vss (206 fF, the C_S bottom plates) and rx to vss (106 fF). Of inn to out, 17.7 fF, about 15 fF is the overlap that the extraction counts on every unit (below), and about 2 fF is routing.
 
 ## Plate lines next to inn
 
