@@ -34,11 +34,6 @@ C {lab_pin.sym} -20 360 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 390 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 360 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {26 mS at 1.6 mA for the noise budget, body at its source} 60 400 0 0 0.2 0.2 {}
-C {capa.sym} 0 540 0 0 {name=CWELL m=1 value=0.33p footprint=1206 device="well junction"}
-C {lab_pin.sym} 0 570 0 1 {name=l13 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 510 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {p-well of the pair on its deep n-well, 1200 um2 and 160 um at 1.55 V reverse; the kit diode at that area stops ngspice} 60 580 0 0 0.2 0.2 {}
-T {INPUT WELL} -40 460 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MP1 W=1000 L=1 nf=200 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l15 sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 720 0 0 {name=l16 sig_type=std_logic lab=pbias}
@@ -143,28 +138,3 @@ C {lab_pin.sym} 1080 570 0 1 {name=l78 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1060 540 0 0 {name=l79 sig_type=std_logic lab=vss}
 T {600 ohm lead, keeps the reset loop's switch pole off the load} 1140 580 0 0 0.2 0.2 {}
 T {COMPENSATION} 1040 280 0 0 0.3 0.3 {layer=4}
-T {WIRE LOADS} 1460 -80 0 0 0.3 0.3 {layer=4}
-C {capa.sym} 1500 0 0 0 {name=CW1 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 -30 0 1 {name=lw1 sig_type=std_logic lab=fa}
-C {lab_pin.sym} 1500 30 0 1 {name=lw2 sig_type=std_logic lab=vss}
-T {folding node over MP1, M1 and MC1, 120 um} 1560 40 0 0 0.2 0.2 {}
-C {capa.sym} 1500 180 0 0 {name=CW2 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 150 0 1 {name=lw3 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1500 210 0 1 {name=lw4 sig_type=std_logic lab=vss}
-T {folding node over MP2, M2 and MC2, 120 um} 1560 220 0 0 0.2 0.2 {}
-C {capa.sym} 1500 360 0 0 {name=CW3 m=1 value=20f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 330 0 1 {name=lw5 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1500 390 0 1 {name=lw6 sig_type=std_logic lab=vss}
-T {MC2, MN4, RZ and the feedback network, 150 um} 1560 400 0 0 0.2 0.2 {}
-C {capa.sym} 1500 540 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 510 0 1 {name=lw7 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 1500 570 0 1 {name=lw8 sig_type=std_logic lab=vss}
-T {mirror gate line, 80 um} 1560 580 0 0 0.2 0.2 {}
-C {capa.sym} 1500 720 0 0 {name=CW5 m=1 value=15f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 690 0 1 {name=lw9 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1500 750 0 1 {name=lw10 sig_type=std_logic lab=vss}
-T {pair sources to the tail device, 120 um} 1560 760 0 0 0.2 0.2 {}
-C {capa.sym} 1500 900 0 0 {name=CW6 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1500 870 0 1 {name=lw11 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1500 930 0 1 {name=lw12 sig_type=std_logic lab=vss}
-T {pair gate to the capacitor bank, 80 um} 1560 940 0 0 0.2 0.2 {}
