@@ -8,9 +8,10 @@ flipped-voltage-follower buffer drives the ADC's 2 pF sampling capacitor, a beta
 feeds every block, and a small sequencer gives a defined power-down and wake-up.
 
 The whole receive path is built as first-cut transistors and works at the typical corner. Corners,
-mismatch, the OTA's layout, the model and the sequencer's own checks are not done yet;
-`signoff/pending` lists them with every figure that is not met. The capacitor bank and the reset
-switch of the preamplifier core are drawn in Magic and signed off in `signoff/preamp_core.toml`.
+mismatch, the model and the sequencer's own checks are not done yet; `signoff/pending` lists them
+with every figure that is not met. The preamplifier core (the OTA, the capacitor bank and the reset
+switch) is drawn in Magic and signed off in `signoff/preamp_core.toml`, and every bench of
+`signoff/areta.toml` simulates its extracted netlist.
 
 ```
           VDD5                                          VDD (1.8 V)
@@ -110,20 +111,38 @@ The buffer's `fb_drive` and `fb_gate` close its local loop. The level above join
 ## Layout
 
 The preamplifier core is laid out by one Magic Tcl script per cell in `layout/`, from the kit's
-device generators, into `build/layout/CELL.gds`. The OTA is not drawn yet. `signoff/preamp_core.toml`
-(kind analog) judges the drawn cells and the `core_loop` bench, the 20 dB loop of `loop` with the
-buffer, bias, T/R switch and level shifters included as schematics by the deck itself.
+device generators, into `build/layout/CELL.gds`. `signoff/preamp_core.toml` (kind analog) judges
+the drawn cells and the `core_loop` bench, the 20 dB loop of `loop` with the buffer, bias, T/R
+switch and level shifters included as schematics by the deck itself. `signoff/areta.toml` gives the
+three cells their layouts too, so its benches run on the extracted core.
 
 | cell | DRC | LVS | area | wiring |
 |---|---|---|---|---|
-| cap_bank | no violation | match | 140.2 x 178.5 um (25029 um2) | 1126 fF |
-| reset_pr | no violation | match | 36.3 x 17.7 um (644 um2) | 63.9 fF |
+| ota | no violation | match | 182.9 x 76.0 um (13898 um2) | 2573 fF |
+| cap_bank | no violation | match | 182.2 x 152.5 um (27786 um2) | 1214 fF |
+| reset_pr | no violation | match | 68.0 x 17.7 um (1206 um2) | 133 fF |
 
-With the schematic OTA, the extracted cells give the 20 dB loop 59.5 to 62.7 degrees of phase margin
-over the corners at 0 C and 85 C. The notes `cap_bank-layout.md`, `reset_pr-layout.md` and
-`preamp_core-gmin.md` in `doc/notes/` give the floorplans and what was changed on the way.
+The extracted core gives the 20 dB loop 70.2 to 74.2 degrees of phase margin over the corners at
+0 C and 85 C, with the OTA output at 0.837 to 0.892 V. At tt the short areta benches compare as
+follows, at 0 C and 85 C. The schematic column is `ota.sch` as it is now, without wire loads or
+well capacitance, and the last column is the schematic with the estimates it carried before the
+OTA was drawn. Gain, system, early-transmit and power-down have not been run on the extracted core.
 
-![drawn capacitor bank and reset switch](doc/preamp_core.png)
+| figure | extracted core | schematic | schematic with estimates |
+|---|---|---|---|
+| phase margin, 20 dB code | 73.1 / 73.1 deg | 71.8 / 71.8 deg | 75.0 / 75.0 deg |
+| reset phase margin, 32 dB code | 61.7 / 61.3 deg | 63.1 / 62.3 deg | 65.0 / 64.3 deg |
+| input noise, 32 dB | 9.08 / 10.74 uVrms | 8.85 / 10.47 uVrms | 9.29 / 10.97 uVrms |
+| -3 dB bandwidth, 32 dB | 39.3 / 38.9 MHz | 44.5 / 44.0 MHz | 38.6 / 38.3 MHz |
+| midband gain, 32 dB code | 31.49 / 31.47 dB | 31.94 / 31.92 dB | 31.93 / 31.91 dB |
+| bias start-up (27 C) | 0.101 us | 0.100 us | 0.101 us |
+
+The drawn reset switch couples inn to out by 14.5 fF, which sits in parallel with C_F and costs the
+32 dB code 0.45 dB. The notes `ota-layout.md`, `cap_bank-layout.md`, `reset_pr-layout.md`,
+`reset_pr-gain-coupling.md` and `preamp_core-gmin.md` in `doc/notes/` give the floorplans and what
+was changed on the way.
+
+![drawn capacitor bank, OTA and reset switch](doc/preamp_core.png)
 
 ## Sequencer
 

@@ -10,5 +10,5 @@ To keep a met margin from hiding a lost operating point again, `core_loop` also 
 
 ## Caveats
 
-- `signoff/areta.toml` still runs with the default gmin. Its schematics have few devices on inn, but the whole circuit with the extracted core can meet the same offset at slow_cold and 0 C unless gmin is lowered there too.
+- `signoff/areta.toml` sets gmin=1e-15 as well, so the whole circuit with the extracted core runs with the same setting.
 - With gmin=1e-15 the kit's models give the switch nfet (W=16, nf=4, drain and source at 0.85 V, ss and 1.62 V) 2 fA of leakage at 0 C and 6.9 pA at 85 C. The pseudo-resistor falls to 79 Mohm at 85 C, so that leakage moves the output by under 1 mV at either temperature.
