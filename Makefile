@@ -10,14 +10,16 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 SEQUENCER := build/sequencer/sequencer.spice
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+DRAWN := $(basename $(notdir $(filter-out layout/extract.tcl,$(wildcard layout/*.tcl))))
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
+EXTRACTED := $(patsubst %,build/pex/%.spice,$(DRAWN))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists sequencer layout layout_picture system test pytest signoff clean
+.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean
 
-all: netlists sequencer layout
+all: netlists sequencer layout pex
 
 netlists: $(NETLISTS)
 
@@ -43,6 +45,18 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no layout for $*, see build/layout/$*.log"; exit 1; }
+
+# simulation netlists of the drawn cells, capacitance only, fingers merged
+pex: $(EXTRACTED)
+
+build/pex/%.raw.spice: build/layout/%.gds layout/extract.tcl
+	@mkdir -p build/pex
+	@rm -f $@
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/pex/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no extraction for $*, see build/pex/$*.log"; exit 1; }
+
+build/pex/%.spice: build/pex/%.raw.spice build/xschem/%.spice scripts/pex_netlist.py
+	$(PYTHON) scripts/pex_netlist.py $* $< build/xschem/$*.spice $@
 
 layout_picture: doc/preamp_core.png
 
