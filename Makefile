@@ -52,7 +52,7 @@ pex: $(EXTRACTED)
 build/pex/%.raw.spice: build/layout/%.gds layout/extract.tcl
 	@mkdir -p build/pex
 	@rm -f $@
-	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/pex/$*.log 2>&1 < /dev/null
+	cd build/pex && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no extraction for $*, see build/pex/$*.log"; exit 1; }
 
 build/pex/%.spice: build/pex/%.raw.spice build/xschem/%.spice scripts/pex_netlist.py

@@ -128,13 +128,13 @@ C {lab_pin.sym} 1060 0 0 0 {name=l72 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1100 30 0 1 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {holds the mirror gate low} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 360 0 0 {name=CC model=cap_mim_m3_1 W=11 L=11 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 360 0 0 {name=CC model=cap_mim_m3_1 W=11 L=11 MF=2 spiceprefix=X}
 C {lab_pin.sym} 1080 330 0 1 {name=l75 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1080 390 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {1 pF output load, sets the 20 dB crossover} 1140 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1080 540 0 0 {name=RZ W=2.85 L=7 model=res_high_po spiceprefix=X mult=1}
+T {0.5 pF output load, sets the 20 dB crossover} 1140 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1080 540 0 0 {name=RZ W=1.41 L=7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1080 510 0 1 {name=l77 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1080 570 0 1 {name=l78 sig_type=std_logic lab=cz}
 C {lab_pin.sym} 1060 540 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {900 ohm lead, keeps the reset loop's switch pole off the load} 1140 580 0 0 0.2 0.2 {}
+T {1.8 kohm lead, keeps the reset loop's switch pole off the load} 1140 580 0 0 0.2 0.2 {}
 T {COMPENSATION} 1040 280 0 0 0.3 0.3 {layer=4}

@@ -1,16 +1,16 @@
 # EXTRACTION FOR SIMULATION
-# Capacitance only, from the flattened cell named by CELL, into build/pex/CELL.raw.spice.
+# Capacitance only, from the flattened cell named by CELL, into CELL.raw.spice. Magic runs in
+# build/pex, where it also leaves its .ext files.
 # scripts/pex_netlist.py then merges the fingers that Magic writes one by one.
 crashbackups stop
 drc off
 set cell $env(CELL)
-gds read build/layout/$cell.gds
+gds read ../layout/$cell.gds
 load $cell
 select top cell
 expand
 flatten ${cell}_flat
 load ${cell}_flat
-extract path build/pex
 extract do local
 extract no resistance
 extract do aliases
@@ -18,5 +18,5 @@ extract all
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice cthresh 0
-ext2spice -o build/pex/$cell.raw.spice
+ext2spice -o $cell.raw.spice
 quit -noprompt
