@@ -31,10 +31,10 @@ the pair, and then had to rebuild both loops' margins and the DC gain around it.
 - Cascodes back at L = 0.85 um, with the pcas replica (MP5) at their current density, so the
   folding sources keep about 0.3 V and the cascodes their headroom at every corner.
 - The mirror at L = 1 um and 0.22 mA.
-- A pmos reset switch four times the first cut and an inv_4 driver for rstb. The reset loop margin
-  at slow corners is set by the pmos side at 1.62 V, and the driver sets how the dummies take back
-  the channel charge (see the note on the reset step).
 - The tail at 2.85 mA instead of 3.2 mA, which bought 2 to 3 degrees in reset for 0.5 uVrms.
+- Capacitor units of 0.5 pF instead of 250 fF (see the note on the reset step). The 21 pF input
+  node halves the reset loop's crossover, so the reset switch is back at its first size and the
+  output load is 0.5 pF behind 1.8 kohm. With the larger C_F the 20 dB loop needs less of it.
 
 | device | first cut | now |
 |---|---|---|
@@ -44,21 +44,22 @@ the pair, and then had to rebuild both loops' margins and the DC gain around it.
 | cascodes MC1, MC2 | 160/0.85 | 320/0.85, 0.22 mA |
 | mirror MN1, MN2 | 24/1 | 24/1 |
 | mirror cascodes MN3, MN4 | 20/0.5 | 40/0.5 |
-| output load | none | 1 pF MIM behind 0.9 kohm of res_high_po |
+| output load | none | 0.5 pF MIM behind 1.8 kohm of res_high_po |
+| capacitor unit | 250 fF | 500 fF |
 
 ## Results
 
-From `signoff sim signoff/areta.toml noise|loop|bandwidth --samples 0` on the schematic at
-commit bc1a2bc (the reset-loop gain at 10 kHz stands for the OTA's open-loop gain):
+From `signoff sim signoff/areta.toml noise|loop|bandwidth --samples 0 --schematic` at commit
+2c6877e (the reset-loop gain at 10 kHz stands for the OTA's open-loop gain):
 
 | corner | noise (uVrms) | 20 dB margin (deg) | reset margin (deg) | open-loop gain (dB) | bandwidth at 32 dB (MHz) |
 |---|---|---|---|---|---|
-| tt, 0 C | 9.16 | 74.6 | 63.0 | 65.3 | 40.1 |
-| tt, 85 C | 10.80 | 74.5 | 62.2 | 64.1 | 39.8 |
-| slow_cold, 0 C | 9.64 | 73.8 | 60.8 | 64.5 | 30.9 |
-| slow_cold, 85 C | 11.47 | 75.5 | 64.2 | 62.3 | 31.0 |
-| fast_hot, 0 C | 8.64 | 72.7 | 57.6 | 65.5 | 53.1 |
-| fast_hot, 85 C | 10.24 | 71.7 | 57.5 | 65.2 | 51.8 |
+| tt, 0 C | 8.80 | 74.9 | 83.1 | 65.2 | 64.1 |
+| tt, 85 C | 10.37 | 74.9 | 84.1 | 64.1 | 61.8 |
+| slow_cold, 0 C | 9.30 | 74.1 | 76.4 | 64.4 | 48.8 |
+| slow_cold, 85 C | 11.05 | 75.7 | 81.8 | 62.3 | 47.7 |
+| fast_hot, 0 C | 8.28 | 73.2 | 79.6 | 65.5 | 85.0 |
+| fast_hot, 85 C | 9.71 | 72.2 | 82.7 | 65.2 | 80.5 |
 
-The 8 uVrms stretch at tt is not met (9.7 uVrms at 27 C). It would take about twice the pair
-current again, which the reset loop can't carry without a different reset scheme.
+The 8 uVrms stretch at tt is not met (9.29 uVrms at 27 C). It would take about twice the pair
+current again, with its own margins to rebuild.
