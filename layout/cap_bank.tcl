@@ -1,8 +1,8 @@
 # SIZES
-set unit_side 11        ;# um, one C_u of cap_mim_m3_1
+set unit_side 15.8      ;# um, one C_u of cap_mim_m3_1
 set cs_units 42
 set columns 7
-set pitch_x 21
+set pitch_x 26
 set pitch_y [expr {$unit_side + 2.0}]
 
 # name device w l nf source drain gate body; w is per finger
@@ -167,12 +167,14 @@ dict for {place kind} $plan {
 }
 
 # COLUMN LINES AND TOP BUSES
-set ring_top [expr {($rows + 1) * $pitch_y}]
-set inn_bus [list [expr {$ring_top + 7.0}] [expr {$ring_top + 9.2}]]
-set rx_bus [list [expr {$ring_top + 10.8}] [expr {$ring_top + 13.8}]]
+# Bus heights count from the top edge of the dummy ring's metal3, so that they stay clear of
+# it whatever the unit size.
+set ring_top [expr {($rows + 1) * $pitch_y + $unit_side / 2.0 + 0.2}]
+set inn_bus [list [expr {$ring_top + 1.3}] [expr {$ring_top + 3.5}]]
+set rx_bus [list [expr {$ring_top + 5.1}] [expr {$ring_top + 8.1}]]
 for {set c 1} {$c <= $columns} {incr c} {
     set x [expr {$c * $pitch_x}]
-    set bottom [expr {$pitch_y - 6.0}]
+    set bottom [expr {$pitch_y - $unit_side / 2.0 - 0.5}]
     rect m5 [expr {$x + [lindex $rx_line 0]}] $bottom [expr {$x + [lindex $rx_line 1]}] [lindex $rx_bus 1]
     rect m5 [expr {$x + [lindex $inn_line 0]}] $bottom [expr {$x + [lindex $inn_line 1]}] [lindex $inn_bus 1]
     via4_at [expr {$x + ($inn_pad + $bottom_pad) / 2.0}] [expr {[lindex $inn_bus 0] + 1.1}]
@@ -315,6 +317,14 @@ foreach net {out g0 g1 vdd vss} {
     lassign [dict get $bus_y $net] bottom top
     pin $net m4 $port_edge [expr {($bottom + $top) / 2.0}] $index
     incr index
+}
+
+# inner nets, for reading the extracted netlist
+foreach net {f1 f2 g0b g1b} {
+    lassign [dict get $bus_y $net] bottom top
+    set x [lindex [lsort -real [dict get $bus_x $net]] 0]
+    box values ${x}um [expr {($bottom + $top) / 2.0}]um ${x}um [expr {($bottom + $top) / 2.0}]um
+    label $net c m4
 }
 
 gds write build/layout/cap_bank.gds

@@ -24,7 +24,8 @@ set sizes {
 }
 set pair_fingers 80
 set unit_side 11        ;# um, one cap_mim_m3_1 unit of CC
-set cc_units 4
+set cc_units 2
+set rz_width 1.41
 set rz_length 7
 
 set pitch 0.64           ;# riser pitch on metal3
@@ -435,11 +436,11 @@ single MD5 [expr {[rx cascode_body_-1] - 0.64 - 1.28 - [size MD5 ring_x]}] $bott
 # COMPENSATION
 # RZ stands between MN4 and the channel, CC under the right column
 set rz_x [expr {([rx cascode_body_1] + $lane(tail)) / 2.0}]
-set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l $rz_length viagl 100]
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w $rz_width l $rz_length viagl 100]
 getcell $cell child 0 0 parent ${rz_x}um ${bottom_y}um
 identify RZ
 flatten -doinplace RZ
-# terminal centres and guard ring side of the generator's 2.85 um resistor
+# terminal centres and guard ring side of the generator's 1.41 um resistor
 set rz_end [expr {$rz_length / 2.0 + 0.995}]
 foreach {name y} [list cz_rz [expr {$bottom_y + $rz_end}] out_rz [expr {$bottom_y - $rz_end}]] {
     riser $name $rz_x
@@ -448,7 +449,7 @@ foreach {name y} [list cz_rz [expr {$bottom_y + $rz_end}] out_rz [expr {$bottom_
     stack via2 $rz_x $y 0.14
     tap $name $y
 }
-set rz_ring [expr {$rz_x - 1.99}]
+set rz_ring [expr {$rz_x - $rz_width / 2.0 - 0.565}]
 via1_on_line $rz_ring $bottom_y
 m2_line $bottom_y 0.3 [list $rz_ring] {cascode_body_1}
 

@@ -1,10 +1,10 @@
 # SIZES
 # name device w l nf source drain gate body; w is per finger
 set switches {
-    DN nfet_01v8_lvt 4 0.15 4  inn inn rstb vss
-    SN nfet_01v8_lvt 4 0.15 8  out inn rst  vss
-    SP pfet_01v8_lvt 4 0.35 32 out inn rstb vdd
-    DP pfet_01v8_lvt 4 0.35 16 inn inn rst  vdd
+    DN nfet_01v8_lvt 4 0.15 2 inn inn rstb vss
+    SN nfet_01v8_lvt 4 0.15 4 out inn rst  vss
+    SP pfet_01v8_lvt 4 0.35 8 out inn rstb vdd
+    DP pfet_01v8_lvt 4 0.35 4 inn inn rst  vdd
 }
 set pseudo_w 1          ;# MA and MB share their middle diffusion
 set pseudo_l 0.35
@@ -80,6 +80,8 @@ foreach side {1 -1} {
     rect m1 [expr {$x - $ring}] [expr {$side * $pad - 0.13}] [expr {$x + $pitch / 2.0 + 0.16}] [expr {$side * $pad + 0.13}]
 }
 rect m1 [expr {$x - 0.115}] 0 [expr {$x + 0.115}] $pad
+box values ${x}um [expr {$pad / 2.0}]um ${x}um [expr {$pad / 2.0}]um
+label mid c m1
 foreach {stripe net riser_x} [list [expr {$x - $pitch}] inn [expr {$x - $ring - 0.64}] [expr {$x + $pitch}] out [expr {$x + $ring + 0.64}]] {
     via1_on_line $stripe 0
     rect m2 [expr {min($stripe, $riser_x) - 0.22}] -0.15 [expr {max($stripe, $riser_x) + 0.22}] 0.15
