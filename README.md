@@ -76,7 +76,8 @@ SIGNOFF OPEN.
 | `make layout_picture` | renders the drawn cells into `doc/preamp_core.png` |
 
 `make` alone netlists the xschem cells into `build/xschem/`, synthesises the sequencer to
-sky130_fd_sc_hd cells in `build/sequencer/` and runs the layout scripts into `build/layout/`.
+sky130_fd_sc_hd cells in `build/sequencer/`, runs the layout scripts into `build/layout/` and
+extracts the drawn cells into `build/pex/`.
 
 ## Blocks
 
@@ -118,29 +119,30 @@ three cells their layouts too, so its benches run on the extracted core.
 
 | cell | DRC | LVS | area | wiring |
 |---|---|---|---|---|
-| ota | no violation | match | 182.9 x 76.0 um (13898 um2) | 2573 fF |
-| cap_bank | no violation | match | 182.2 x 152.5 um (27786 um2) | 1214 fF |
-| reset_pr | no violation | match | 68.0 x 17.7 um (1206 um2) | 133 fF |
+| ota | no violation | match | 166.5 x 76.0 um (12650 um2) | 2353 fF |
+| cap_bank | no violation | match | 227.0 x 195.7 um (44425 um2) | 2025 fF |
+| reset_pr | no violation | match | 36.3 x 17.7 um (644 um2) | 64 fF |
 
-The extracted core gives the 20 dB loop 70.2 to 74.2 degrees of phase margin over the corners at
-0 C and 85 C, with the OTA output at 0.837 to 0.892 V. At tt the short areta benches compare as
-follows, at 0 C and 85 C. The schematic column is `ota.sch` as it is now, without wire loads or
-well capacitance, and the last column is the schematic with the estimates it carried before the
-OTA was drawn. Gain, system, early-transmit and power-down have not been run on the extracted core.
+`make pex` extracts each drawn cell with capacitance only and merges Magic's fingers into one
+device per schematic device (`scripts/pex_netlist.py`), into `build/pex/CELL.spice`. Both
+configurations simulate these netlists.
 
-| figure | extracted core | schematic | schematic with estimates |
-|---|---|---|---|
-| phase margin, 20 dB code | 73.1 / 73.1 deg | 71.8 / 71.8 deg | 75.0 / 75.0 deg |
-| reset phase margin, 32 dB code | 61.7 / 61.3 deg | 63.1 / 62.3 deg | 65.0 / 64.3 deg |
-| input noise, 32 dB | 9.08 / 10.74 uVrms | 8.85 / 10.47 uVrms | 9.29 / 10.97 uVrms |
-| -3 dB bandwidth, 32 dB | 39.3 / 38.9 MHz | 44.5 / 44.0 MHz | 38.6 / 38.3 MHz |
-| midband gain, 32 dB code | 31.49 / 31.47 dB | 31.94 / 31.92 dB | 31.93 / 31.91 dB |
-| bias start-up (27 C) | 0.101 us | 0.100 us | 0.101 us |
+The extracted core gives the 20 dB loop 73.2 to 76.0 degrees of phase margin over the corners at
+0 C and 85 C, with the OTA output at 0.846 to 0.930 V. The same bench on the schematics gives 72.2
+to 75.7 degrees with the OTA output within 0.5 mV of those levels. The short areta benches give the following
+at tt on the extracted core, at 0 C and 85 C. They were not rerun on the schematics at the present
+sizes, and gain, system, early-transmit, power-down and start-up have not been run on this layout.
 
-The drawn reset switch couples inn to out by 14.5 fF, which sits in parallel with C_F and costs the
-32 dB code 0.45 dB. The notes `ota-layout.md`, `cap_bank-layout.md`, `reset_pr-layout.md`,
-`reset_pr-gain-coupling.md` and `preamp_core-gmin.md` in `doc/notes/` give the floorplans and what
-was changed on the way.
+| figure | extracted core |
+|---|---|
+| phase margin, 20 dB code | 75.6 / 75.5 deg |
+| reset phase margin, 32 dB code | 81.2 / 82.1 deg |
+| input noise, 32 dB | 9.01 / 10.60 uVrms (9.51 uVrms at 27 C) |
+| -3 dB bandwidth, 32 dB | 50.4 / 49.3 MHz |
+| midband gain, 32 dB code | 31.95 / 31.94 dB |
+
+The drawn reset switch couples inn to out by 3.8 fF, under 1% of C_u, which sits in parallel with
+C_F. The layout notes in `doc/notes/` give the floorplans and what was changed on the way.
 
 ![drawn capacitor bank, OTA and reset switch](doc/preamp_core.png)
 

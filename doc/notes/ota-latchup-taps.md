@@ -8,3 +8,5 @@ directions. The KLayout deck does not hold that rule.
 Each folding source is now two devices, 3 rows and 2 rows of 40 fingers with a guard ring each,
 and their n-wells touch the cascode's. The middle of the taller part is 9.5 um from its ring. LVS
 merges the two parts into the schematic's W = 1000 device, and the column grew by 2.5 um.
+
+The folding sources now have 36 fingers a row (W = 900 in all), drawn in the same two parts.

@@ -9,11 +9,11 @@ bias and supply tracks.
 
 | region | contents |
 |---|---|
-| centre | M1 and M2 in two rows of 90 fingers (W = 5, L = 0.35) with their own guard ring, in a deep n-well whose n-well ring is tied to vdd; MT below, 8 rows of 45 fingers |
+| centre | M1 and M2 in two rows of 82 fingers (W = 5, L = 0.35) with their own guard ring, in a deep n-well whose n-well ring is tied to vdd; MT below, 8 rows of 40 fingers |
 | channels, from the centre out | tail, vss, nbias, inp or inn, fa or fb, xa or out, pcas, vdd (cascode wells), ncas, pd |
-| left column | MP1 (3 rows and 2 rows of 40 fingers), MC1 (2 rows of 32) |
+| left column | MP1 (3 rows and 2 rows of 36 fingers), MC1 (2 rows of 32) |
 | right column | MP2 and MC2, mirrored |
-| bottom row | MD5, MN3, MN1, MN2, MN4, RZ, then CC as four units in a row |
+| bottom row | MD5, MN3, MN1, MN2, MN4, RZ (res_high_po, 1.41 by 7 um), then CC as two 11 um units in a row |
 | top | MD3, MD4, MI1, MI2, MD1, MD2, then the tracks pd, pdb, nbias, ncas, pcas, pbias, vss and vdd |
 
 Each device is strapped on metal2 inside its guard ring: one strap per net and row, with via1 on
@@ -24,7 +24,7 @@ nets carry labels too, so the extracted netlist reads like the schematic.
 
 ## Input pair
 
-The 88 active fingers of each row come in groups of two that share a drain stripe, alternating
+The 80 active fingers of each row come in groups of two that share a drain stripe, alternating
 between M1 and M2 (AABB) and swapped in the second row, so both devices have their centroid at the
 centre of the array. A dummy finger closes each end of a row with its gate, source and drain on
 tail. M1's gates are taken from the outer pad rows and M2's from the inner ones, and each drain
@@ -39,10 +39,10 @@ via2 or via3 cut.
 
 | path | current | metal |
 |---|---|---|
-| pair sources to MT | 3.2 mA | one 0.8 um strap per row, two via2 cuts at each end, two 0.34 um risers (1.6 mA each) |
-| MT sources to vss | 3.2 mA | two 0.34 um risers into the 2 um vss track, via3 arrays |
-| fa and fb | 1.83 mA | 0.8 um pair straps with two via2 cuts, one 0.34 um riser |
-| MP1 and MP2 to vdd | 1.83 mA each | 0.3 um straps per row (0.37 mA), one 0.34 um riser into the 2 um vdd track |
+| pair sources to MT | 2.85 mA | one 0.8 um strap per row, two via2 cuts at each end, two 0.34 um risers (1.43 mA each) |
+| MT sources to vss | 2.85 mA | two 0.34 um risers into the 2 um vss track, via3 arrays |
+| fa and fb | 1.65 mA | 0.8 um pair straps with two via2 cuts, one 0.34 um riser |
+| MP1 and MP2 to vdd | 1.65 mA each | 0.3 um straps per row (0.33 mA), one 0.34 um riser into the 2 um vdd track |
 
 ## Results
 
@@ -51,9 +51,9 @@ From `signoff run signoff/preamp_core.toml`:
 | check | figure |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation |
-| LVS | 20 devices and 10 ports match (1104 extracted devices, with parallel fingers merged and the four shorted dummies dropped) |
-| size | 182.9 by 76.0 um, 13898 um2 (ota.area_um2) |
-| wiring | 2573 fF (ota.wiring_fF) |
+| LVS | 20 devices and 10 ports match (1006 extracted devices, with parallel fingers merged and the four shorted dummies dropped) |
+| size | 166.5 by 76.0 um, 12650 um2 (ota.area_um2) |
+| wiring | 2353 fF (ota.wiring_fF) |
 
 ## Wire loads against the extraction
 
@@ -62,23 +62,24 @@ table sets each estimate against all the wiring capacitance that Magic puts on t
 
 | net | estimate | extracted | largest parts (fF) |
 |---|---|---|---|
-| fa | 15 fF | 332 fF | vdd 98.5, pbias 74.6, tail 72.5, xa 26.7, pcas 24.4, inp 21.8 |
-| fb | 15 fF | 331 fF | the same, mirrored |
-| out | 20 fF | 64.3 fF | fb 26.7, pcas 22.9, vdd 4.7, yb 4.3, vss 2.9 |
-| xa | 10 fF | 84.5 fF | fa 26.7, pcas 22.7, vss 13.7, ncas 6.5, ya 6.1 |
-| tail | 15 fF, and CWELL 330 fF to vdd | 485 fF | vdd 106.4 (the p-well on its deep n-well), nbias 90.2, vss 84.8, fa 72.5, fb 72.6 |
-| inn | 10 fF | 74.5 fF | tail 28.6, inp 21.6, fb 20.7 |
+| fa | 15 fF | 306 fF | vdd 89.6, pbias 67.1, tail 66.0, xa 26.7, pcas 24.4, inp 20.0 |
+| fb | 15 fF | 305 fF | the same, mirrored |
+| out | 20 fF | 64.2 fF | fb 26.7, pcas 22.9, vdd 4.7, yb 4.3, vss 3.0 |
+| xa | 10 fF | 83.7 fF | fa 26.7, pcas 22.7, vss 13.3, ncas 6.2, ya 6.1 |
+| tail | 15 fF, and CWELL 330 fF to vdd | 439 fF | vdd 97.4 (the p-well on its deep n-well), nbias 80.7, vss 75.0, fa 66.0, fb 66.0 |
+| inn | 10 fF | 67.8 fF | tail 26.1, inp 19.6, fb 18.8 |
 
 The estimates priced lengths of wire. Most of the extracted figure sits inside the large
 multi-finger devices instead: between neighbouring drain and source stripes, and between the
 stripes and the gate fingers, which the kit's device model leaves out. fa to vdd and fa to pbias
 are MP1's own stripes and gates, fa to tail is the pair's, and fa to xa and fa to pcas are MC1's.
-The deep n-well junction extracts as 106 fF from tail to vdd, about a third of CWELL. inn's wiring
+The deep n-well junction extracts as 97 fF from tail to vdd, under a third of CWELL. inn's wiring
 to the capacitor bank belongs to the level above and is not in these figures.
 
-With these loads the 20 dB loop at tt and 0 C shows 73.1 degrees of phase margin, against 71.8 on
-the bare schematic and 75.0 with the former estimates. Its crossover is 83.7 MHz, against 95.8 and
-92.7 MHz.
+At the first draw's sizes, the 20 dB loop at tt and 0 C showed 73.1 degrees of phase margin with
+these loads, against 71.8 on the bare schematic and 75.0 with the former estimates. At the present
+sizes (tail 2.85 mA, CC 0.5 pF, RZ 1.8 kohm) the extracted core gives 75.6 degrees and a 73.1 MHz
+crossover there. The schematic was not rerun at these sizes.
 
 ## Traps
 

@@ -17,3 +17,10 @@ local interconnect and the contacts of neighbouring stripes.
 The 20 and 26 dB codes see a quarter and a half of the effect. The gain bench was not run on the
 extracted core, so the gain rows stand unconfirmed. A fix belongs to the circuit (a C_S count or a
 switch size that allows for this coupling) and is listed in `signoff/pending`.
+
+## Since the switch went back to its first size
+
+The reset switch is again SN 4 and SP 8 fingers of 4 um, with C_u at 0.5 pF. Its inn to out
+coupling is 3.8 fF (0.8% of C_u), and the bandwidth bench gives 31.95 dB of midband gain at the
+32 dB code on the extracted core (tt, 0 C). The gain bench has still not been run on the extracted
+core.
