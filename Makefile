@@ -29,7 +29,7 @@ sequencer: $(SEQUENCER)
 $(SEQUENCER): rtl/sequencer.sv scripts/synth_sequencer.ys scripts/verilog_to_spice.py
 	@mkdir -p build/sequencer
 	HD_LIB=$(HD_LIB) yosys -q -l build/sequencer/yosys.log -s scripts/synth_sequencer.ys
-	$(PYTHON) scripts/verilog_to_spice.py build/sequencer/sequencer.json $(HD_SPICE) $@
+	$(PYTHON) scripts/verilog_to_spice.py build/sequencer/sequencer.json $(HD_SPICE) $(HD_LIB) $@
 
 # main job: the whole receive path at the typical corner
 system: all

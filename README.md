@@ -79,7 +79,8 @@ sky130_fd_sc_hd cells in `build/sequencer/`.
 Leaf cells are xschem schematics in `cells/`, with the reason for each size beside the device.
 The levels above are hand-written SPICE in `spice/`. The sequencer is SystemVerilog in `rtl/`,
 synthesised by Yosys and turned into a transistor-level netlist of kit cells by
-`scripts/verilog_to_spice.py`.
+`scripts/verilog_to_spice.py`, which adds junction areas to the cells and an estimated wire load to
+every net (see the note on the sequencer's netlist loads).
 
 | block | file | ports |
 |---|---|---|
