@@ -50,6 +50,7 @@ option interp
 set wr_singlescale
 set wr_vecnames
 run
+rusage traniter tranpoints rejected time
 let idd = -i(vdd)
 let idd5 = -i(vdd5)
 wrdata early_transmit.txt v(out) v(xadc.hold) v(tx) xdut.xrx.rx xdut.xrx.xsw.s v(clk) v(pd) v(tx_en) xdut.xrx.vcm xdut.xrx.xbias.vsrc xdut.fast xdut.rst xdut.sw_g v(ready) v(vdd) v(vdd5) idd idd5

@@ -68,12 +68,14 @@ echo "ota_peak_gain_db = $&ota_peak_gain_db"
 set wr_singlescale
 set wr_vecnames
 tran 1n 3u
+rusage traniter tranpoints rejected time
 wrdata gain_32db.txt v(out) v(tx) v(xrx.ota_out)
 
 alterparam amplitude = 7.52m
 reset
 alter vg0 dc = $logic
 tran 1n 3u
+rusage traniter tranpoints rejected time
 wrdata gain_26db.txt v(out) v(tx) v(xrx.ota_out)
 
 alterparam amplitude = 15m
@@ -81,6 +83,7 @@ reset
 alter vg0 dc = $logic
 alter vg1 dc = $logic
 tran 1n 3u
+rusage traniter tranpoints rejected time
 wrdata gain_20db.txt v(out) v(tx) v(xrx.ota_out)
 .endc
 .end

@@ -30,6 +30,7 @@ xadc out clk clkb vdd 0 adc_sampler
 .control
 set num_threads=1
 tran 0.5n 2u 0 0.2n
+rusage traniter tranpoints rejected time
 meas tran vdd_avg avg i(vdd) from=1u to=2u
 meas tran vdd5_avg avg i(vdd5) from=1u to=2u
 meas tran clock_avg avg i(vclk) from=1u to=2u
@@ -46,6 +47,7 @@ echo "clock_pin_ua = $&clock_pin_ua"
 alter @vclk[pulse] = [ 0 0 0 1e-9 1e-9 11.5e-9 25e-9 ]
 alter @vclkb[pulse] = [ 1.8 1.8 0 1e-9 1e-9 11.5e-9 25e-9 ]
 tran 0.5n 2u 0 0.2n
+rusage traniter tranpoints rejected time
 meas tran vdd_stopped avg i(vdd) from=1u to=2u
 meas tran vdd5_stopped avg i(vdd5) from=1u to=2u
 let stopped_ua = -(vdd_stopped + vdd5_stopped) * 1e6
