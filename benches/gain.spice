@@ -31,38 +31,14 @@ csig sig_r tx 2.5n
 xrx tx out sw_g rtz_g clamp rst bias_en fast g0 g1 vdd vdd5 0 receive_path
 xadc out 0 adc_load
 
-* OPEN-LOOP OTA, inverting input swept around the balance point
-xbias_ol high_src low_src nbias_ol pbias_ol ncas_ol pcas_ol vcm_ol vdd 0 beta_bias
-xpd_ol high_src 0 0 vdd vdd pd_ol sky130_fd_sc_hd__inv_2
-vsweep sweep 0 0.9
-rsweep sweep inn_ol 50
-xota_ol vcm_ol inn_ol out_ol nbias_ol pbias_ol ncas_ol pcas_ol pd_ol vdd 0 ota
-xbuf_ol out_ol out_buf_ol nbias_ol pd_ol vdd 0 fb_ol fb_ol fvf_buffer
-xadc_ol out_buf_ol 0 adc_load
-
 .param amplitude = 3.77m
 .options interp
 .control
 set num_threads=1
 
-* open-loop gain at the closed-loop operating point, where the output sits at vcm
 op
-let low_end = v(vcm_ol) - 5m
-let high_end = v(vcm_ol) + 5m
-let vcm_level = v(vcm_ol)
 let logic = v(vdd)
-set low_end = "$&low_end"
-set high_end = "$&high_end"
-set vcm_level = "$&vcm_level"
 set logic = "$&logic"
-dc vsweep $low_end $high_end 10u
-let slope = abs(deriv(v(out_ol)))
-meas dc balance when v(out_ol) = $vcm_level
-meas dc gain_at_balance find slope at = balance
-let ota_dc_gain_db = db(gain_at_balance)
-let ota_peak_gain_db = db(vecmax(slope))
-echo "ota_dc_gain_db = $&ota_dc_gain_db"
-echo "ota_peak_gain_db = $&ota_peak_gain_db"
 
 * closed-loop gain, one run per code, input sized for 0.3 Vpp out
 set wr_singlescale

@@ -36,7 +36,7 @@ the corrected frozen-vcm check run on the waveforms of that run (see the notes).
 |---|---|---|---|
 | function_typical (echo gain, 32 dB code) | 30.5 to 33.0 dB | 31.97 dB | system |
 | gain error, 20 / 26 / 32 dB codes | within 0.5 dB | +0.08 / +0.06 / +0.00 dB (0 C), +0.05 / +0.02 / -0.07 dB (85 C) | gain |
-| OTA open-loop DC gain at the operating point (budget 66 dB) | not a row | 67.7 dB (0 C), 64.4 dB (85 C) | gain |
+| OTA open-loop DC gain at the operating point (budget 66 dB) | not a row | 67.7 dB (0 C), 64.4 dB (85 C) | gain (now ota_gain) |
 | buffer small-signal gain at 5 MHz (budget 0.980) | not a row | 0.988 | gain |
 | -3 dB bandwidth at 32 dB | at least 20 MHz | 120.0 MHz (0 C), 122.6 MHz (85 C) | bandwidth |
 | input noise, 0.5 to 15 MHz, 32 dB | at most 15 uVrms | 12.0 uVrms (0 C), 14.8 uVrms (85 C), 12.7 uVrms (27 C, stretch 8) | noise |
@@ -137,7 +137,8 @@ deck's waveforms; each has its tests in `tests/`.
 |---|---|
 | system | echo_gain_db, wakeup_us, recovery_us, junction_forward_v, active_mw, vcm_error_mv, sequence_errors |
 | early_transmit | TX_EN rising four cycles after PD release: vcm_charged, ready_at_end, sequence_errors |
-| gain | error_20db, error_26db, error_32db, ota_dc_gain_db, buffer_gain |
+| gain | error_20db, error_26db, error_32db, buffer_gain |
+| ota_gain | ota_dc_gain_db (open loop at the closed-loop operating point) |
 | bandwidth | f3db_mhz |
 | noise | input_uvrms, with the largest device contributions |
 | loop | phase_margin_deg, reset_phase_margin_deg |
