@@ -46,7 +46,9 @@ echo "clock_pin_ua = $&clock_pin_ua"
 * clock held low
 alter @vclk[pulse] = [ 0 0 0 1e-9 1e-9 11.5e-9 25e-9 ]
 alter @vclkb[pulse] = [ 1.8 1.8 0 1e-9 1e-9 11.5e-9 25e-9 ]
-tran 0.5n 2u 0 0.2n
+* Nothing switches with the clock stopped, so the step may grow to 10 ns. The run with the clock
+* keeps 0.2 ns, because its average is taken over the charge of every edge.
+tran 0.5n 2u 0 10n
 rusage traniter tranpoints rejected time
 meas tran vdd_stopped avg i(vdd) from=1u to=2u
 meas tran vdd5_stopped avg i(vdd5) from=1u to=2u
