@@ -99,3 +99,23 @@ how the design answers it and where it is checked. "Listed" means the check is n
      - The system bench compares VCM with its final DC value (the divider tap, which VCM equals at DC)
        when fast falls, and gives no ``wakeup_us`` unless VCM is within 5 mV of it.
      - ``system`` bench: ``vcm_error_mv``, held by the project row vcm_frozen at every corner.
+   * - L7
+     - The whole-circuit bench took 12.1 CPU minutes at tt and CI 44 to 52 minutes against 30. The
+       gate-level sequencer needs a 0.2 ns step cap to keep its state.
+     - high
+     - The sequencer netlist carries junction areas and wire loads. No step cap above 0.2 ns was
+       found that keeps Newton converging after the clock edges, so the cap stays. The gain bench's
+       open-loop sweep moved to the ``ota_gain`` bench, the early-transmit run ends at 3.1 us and
+       the power-down run with the clock stopped lets the step grow. The whole CI time is listed.
+     - Every bench prints its iterations and time points. ``system`` and ``early_transmit`` at
+       every corner against the 0.2 ns runs (row sequence_counts and the state durations).
+   * - L14
+     - Mismatch sample 6 of the whole-circuit bench ran at 9.6 iterations a point against 3.8, and
+       the flip-flops' internal nodes sat outside the rails.
+     - medium
+     - Junction areas on every device of the kit cells and a wire load on every net. They did not
+       change sample 6 (13.3 iterations a point over its first 1.5 us with and without them), so
+       the floating nodes are not its cause. The bias core and VCM reference are being sized for
+       matching.
+     - Short runs of the ten samples with iterations per point, VCM and supply current. The full
+       ten-sample run is listed.
