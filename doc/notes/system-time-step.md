@@ -13,7 +13,9 @@ the cost rose less than the number of time points. The bench now checks the stat
 (BIAS 12, SETTLE with UNCLAMP 13, RETURN 24, RELEASE with UNCLAMP 9 cycles), and the project row
 sequence_counts fails on any difference.
 
-What we tried for speed, each on a short piece of the deck at tt:
+## First round
+
+Each setting was tried on a short piece of the deck at tt, with the plain kit cells:
 
 | setting | outcome |
 |---|---|
@@ -25,6 +27,149 @@ What we tried for speed, each on a short piece of the deck at tt:
 | the same at 1 ns | 30% fewer iterations, but fast rose on a falling clock edge |
 | timeline cut from 11.8 us to 10.55 us | kept |
 
-The bench takes 12.3 minutes of CPU at tt on one core (`signoff sim signoff/areta.toml system
---corner tt --samples 0`, 22 December), against the 6 minutes planned. This stays open in
-`signoff/pending`.
+## Second round, with junction areas and wire loads
+
+The sequencer netlist now carries junction areas and estimated wire loads (see the note on the
+sequencer's netlist loads). Every bench now prints its transient iterations, time points and
+rejected points (`rusage`), and we judge settings by those counts, because the seconds per
+iteration of one deck moved by up to 50% with the load that other sessions put on the machine. Stopped runs give the CPU seconds spent. The full runs below are hand runs of the deck
+that `signoff sim signoff/areta.toml system --corner CORNER --samples 0` writes, with the run
+folder's ngspice init, and the short runs are the same deck stopped at 1.5 us (PD release, BIAS,
+SETTLE and 0.7 us of listening).
+
+| run | corner | step limit | iterations | time points | rejected | iterations per point | seconds |
+|---|---|---|---|---|---|---|---|
+| full, plain cells | tt | 0.2 ns | 300350 | 62720 | 1726 | 4.79 | 2056 s |
+| full, plain cells | slow_cold | 0.2 ns | 282219 | 61296 | 920 | 4.60 | 1898 s |
+| full, plain cells | fast_hot | 0.2 ns | 217675 | 58510 | 316 | 3.72 | 1535 s |
+| full | tt | 0.2 ns | 259321 | 61393 | 1227 | 4.22 | 1954 s |
+| full | slow_cold | 0.2 ns | 289864 | 61559 | 1043 | 4.71 | 2274 s |
+| full | fast_hot | 0.2 ns | 222617 | 58683 | 378 | 3.79 | 1930 s |
+| full | tt | 0.5 ns | not finished | | | | stopped at 1368 s |
+| full, no interpolation | tt | 1 ns | not finished | | | | stopped at about 1900 s |
+| short | tt | 0.2 ns | 31852 | 8586 | 138 | 3.71 | 267 s |
+| short, abstol 1e-10, vntol 1e-5 | tt | 0.2 ns | 33035 | 8754 | 191 | 3.77 | 228 s |
+| short | tt | 0.3 ns | not finished | | | | stopped at 812 s |
+| short, no interpolation | tt | 1 ns | 56900 | 5099 | 883 | 11.2 | 384 s |
+
+The plain-cell rows come from `signoff sim signoff/areta.toml system --samples 0 -j 3` before the
+netlist change. The junctions and wire loads take 14% of the iterations away at tt and add 3% at
+slow_cold and 2% at fast_hot. They do not make a larger step usable. Above 0.2 ns Newton fails after the
+clock edges far more often, one step in six is rejected at 1 ns, and the run costs more than at
+0.2 ns, so 0.2 ns stays. The looser tolerances gave no fewer iterations on the short run, and a Newton limit of 20
+iterations a step (itl4) gave exactly the counts of the default 10.
+
+With 1 ns the points gather after both clock edges (about 15 in the 2 ns after the rising edge and
+12 after the falling edge) and the step stays near 0.4 ns through the low half of the clock, where
+the flip-flops' master latches are open.
+
+## Figures against the 0.2 ns runs
+
+Figures from the full runs above, plain cells against the new netlist, both at 0.2 ns. The state
+durations are in clock cycles.
+
+| figure | tt plain | tt loads | slow_cold plain | slow_cold loads | fast_hot plain | fast_hot loads |
+|---|---|---|---|---|---|---|
+| echo_gain_db | 31.97 | 31.99 | 31.95 | 31.95 | 32.04 | 32.02 |
+| wakeup_us | 0.25 | 0.65 | 0.30 | 0.30 | 0.20 | 0.20 |
+| recovery_us | 0.0103 | 0.0102 | 0.1095 | 0.1091 | 0.0105 | 0.0105 |
+| junction_forward_v | 0.2002 | 0.2001 | 0.1781 | 0.1778 | 0.2285 | 0.2284 |
+| active_mw | 5.114 | 5.124 | 3.569 | 3.585 | 7.715 | 7.715 |
+| vcm_error_mv | -0.735 | -0.733 | -0.481 | -0.453 | -0.622 | -0.505 |
+| BIAS | 11.99 | 11.99 | 11.99 | 11.98 | 12.00 | 12.00 |
+| SETTLE with UNCLAMP | 13.00 | 12.99 | 12.99 | 12.99 | 12.99 | 12.99 |
+| RETURN | 23.94 | 23.94 | 23.94 | 23.93 | 23.95 | 23.95 |
+| RELEASE with UNCLAMP | 9.00 | 8.99 | 8.99 | 8.99 | 8.99 | 8.99 |
+| sequence_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The wake-up at tt moved because the output in reset sits at the edge of its 5 mV band (see the note
+on the wake-up band). The active power rose by 16 uW at slow_cold, about what the added
+capacitance draws from the 40 MHz clock.
+
+The early-transmit bench keeps the 0.2 ns step and now ends at 3.1 us instead of 4.5 us, 1.2 us after
+the reset releases. Its first 3.1 us are the same run, so the figures are those of the 4.5 us run
+cut there (the 3.1 us run at tt gave exactly those), except the output spread, which is taken over
+the last microsecond and so over an earlier window. The spread moves between 2.96 mV and 3.75 mV
+from one microsecond to the next in the 4.5 us run at tt.
+
+| figure | tt, 4.5 us, plain | tt, 4.5 us, loads | tt, 3.1 us | slow_cold, 3.1 us | fast_hot, 3.1 us |
+|---|---|---|---|---|---|
+| vcm_error_mv | -0.692 | -0.650 | -0.650 | -0.535 | -0.483 |
+| vcm_charged | 1 | 1 | 1 | 1 | 1 |
+| ready_at_end | 1 | 1 | 1 | 1 | 1 |
+| RETURN | 23.94 | 23.94 | 23.94 | 23.93 | 23.95 |
+| RELEASE with UNCLAMP | 9 | 9 | 9 | 8.99 | 8.99 |
+| sequence_errors | 0 | 0 | 0 | 0 | 0 |
+| out_spread_mv | 2.79 | 3.53 | 3.70 | 3.20 | 0.94 |
+
+## Mismatch sample 6
+
+Sample 6 is slow in its first 1.5 us with or without the junctions and wire loads, so the floating
+nodes of the flip-flops were not its cause. Its vcm and supply current are those the review found,
+and its output sits about 65 mV higher than in sample 1. Short runs of the samples, at tt with the new
+netlist (sample 6 also with the plain cells), read vcm and the supply current as the mean over 1.2 us
+to 1.5 us, while listening:
+
+| run | iterations | time points | rejected | iterations per point | seconds | vcm | supply current |
+|---|---|---|---|---|---|---|---|
+| no mismatch | 31852 | 8586 | 138 | 3.71 | 267 s | 0.862 V | 2.85 mA |
+| sample 1 | 29484 | 8427 | 92 | 3.50 | 174 s | 0.828 V | 2.49 mA |
+| sample 2 | 31601 | 8483 | 92 | 3.73 | 180 s | 0.813 V | 2.30 mA |
+| sample 3 | 32401 | 8553 | 111 | 3.79 | 288 s | 0.836 V | 2.66 mA |
+| sample 4 | 50479 | 9135 | 307 | 5.53 | 412 s | 0.852 V | 2.63 mA |
+| sample 5 | 31919 | 8574 | 132 | 3.72 | 248 s | 0.851 V | 2.62 mA |
+| sample 6 | 180414 | 13551 | 1398 | 13.31 | 1336 s | 0.907 V | 3.52 mA |
+| sample 6, plain cells | 181986 | 13679 | 1437 | 13.30 | 1316 s | 0.907 V | 3.51 mA |
+| sample 7 | 62813 | 9531 | 438 | 6.59 | 451 s | 0.870 V | 2.98 mA |
+| sample 8 | 31221 | 8515 | 108 | 3.67 | 228 s | 0.838 V | 2.46 mA |
+| sample 9 | 34034 | 8652 | 166 | 3.93 | 249 s | 0.856 V | 2.98 mA |
+| sample 10 | 100870 | 10904 | 779 | 9.25 | 505 s | 0.850 V | 2.68 mA |
+
+The samples spread over 0.813 V to 0.907 V of vcm and 2.30 mA to 3.52 mA of supply current. Four
+of them need more than 5 iterations a point in this window (4, 7, 10 and 6). Sample 10 needs 9.3
+with a vcm and a current close to the others, so the hot bias of sample 6 is not the only way into
+these Newton failures.
+
+The full ten-sample run (`signoff sim signoff/areta.toml system --corner tt`) was not made in this
+round, because sample 6 alone would need about 50 minutes of CPU on the shared machine (its first
+1.5 us above, then the rest at the pace of the plain run).
+
+## Run time per bench
+
+Seconds of analysis as ngspice's `rusage` reports them, with transient iterations and time points,
+before and after this round. Other sessions shared the 8 cores throughout, so the seconds carry
+up to 50% of noise and the counts are the firmer measure. "Hand run" is the deck that `signoff
+sim` writes, run with the run folder's ngspice init. The gain rows add the three transients and,
+before, the open-loop sweep. The power-down rows add its two transients.
+
+| bench | corner | before | after | made by |
+|---|---|---|---|---|
+| system | tt | 2056 s, 300350 iterations, 62720 points | 1954 s, 259321, 61393 | before `signoff sim signoff/areta.toml system --samples 0 -j 3`, after a hand run |
+| system | slow_cold | 1898 s, 282219, 61296 | 2274 s, 289864, 61559 | the same |
+| system | fast_hot | 1535 s, 217675, 58510 | 1930 s, 222617, 58683 | the same |
+| early_transmit | tt | 970 s, 150579, 27663 | 674 s, 103480, 19109 | hand runs |
+| early_transmit | slow_cold | not run | 778 s, 112678, 19013 | hand run |
+| early_transmit | fast_hot | not run | 489 s, 67581, 17363 | hand run |
+| gain | tt, 0 C | 823 s, 912716 in the sweep and 27014 in the transients | 15.7 s, 27031, 9035 | before a hand run, after `signoff sim signoff/areta.toml gain --samples 0 -j 1` |
+| gain | tt, 85 C | not run | 13.7 s, 27065, 9030 | the same |
+| gain | slow_cold, 0 C | not run | 13.7 s, 27044, 9030 | the same |
+| gain | slow_cold, 85 C | not run | 15.1 s, 27086, 9030 | the same |
+| gain | fast_hot, 0 C | not run | 17.0 s, 27094, 9037 | the same |
+| gain | fast_hot, 85 C | not run | 14.3 s, 27012, 9029 | the same |
+| ota_gain | every corner, 0 C and 85 C | part of gain | 9.7 s to 42.0 s, 47009 to 218199 iterations in the sweep | `signoff sim signoff/areta.toml ota_gain --samples 0 -j 1` |
+| powerdown | tt | 527 s, 49973, 21774 | 221 s, 31694, 12720 | before a hand run, after `signoff sim signoff/areta.toml powerdown --samples 0 -j 1` |
+| powerdown | slow_cold | not run | 198 s, 30665, 12717 | the same |
+| powerdown | fast_hot | not run | 321 s, 31541, 12714 | the same |
+
+The gain bench's figures did not move: at tt and 0 C the hand run of the old deck gave
+error_32db 0.00332, error_26db 0.05819, error_20db 0.07516 and buffer_gain 0.98793, and the new
+deck 0.00332, 0.05819, 0.07516 and 0.98793. The OTA gain read 67.730 dB in the old deck and
+67.734 dB on its own, which is the noise of a derivative taken on a 10 uV grid. In the power-down
+bench the run with the clock stopped now takes 1830 points instead of 10884 and gives 0.001604 uA
+against 0.001606 uA at tt, and the run with the clock keeps its step and its figure
+(-0.003702 uA against -0.003703 uA). A 1 ns step there moved that figure to +0.0098 uA, so it was
+not kept.
+
+The whole CI was not run in this round, so its time on 8 cores is not known. The gain bench had
+been the largest share after the whole-circuit bench (twelve runs with the planted fault), and
+mismatch sample 6 still sets the tail.
