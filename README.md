@@ -36,7 +36,7 @@ the corrected frozen-vcm check run on the waveforms of that run (see the notes).
 |---|---|---|---|
 | function_typical (echo gain, 32 dB code) | 30.5 to 33.0 dB | 31.97 dB | system |
 | gain error, 20 / 26 / 32 dB codes | within 0.5 dB | +0.08 / +0.06 / +0.00 dB (0 C), +0.05 / +0.02 / -0.07 dB (85 C) | gain |
-| OTA open-loop DC gain at the operating point (budget 66 dB) | not a row | 67.7 dB (0 C), 64.4 dB (85 C) | gain (now ota_gain) |
+| OTA open-loop DC gain at the operating point (budget 66 dB) | not a row | 67.7 dB (0 C), 64.4 dB (85 C) | gain (moved to ota_gain) |
 | buffer small-signal gain at 5 MHz (budget 0.980) | not a row | 0.988 | gain |
 | -3 dB bandwidth at 32 dB | at least 20 MHz | 120.0 MHz (0 C), 122.6 MHz (85 C) | bandwidth |
 | input noise, 0.5 to 15 MHz, 32 dB | at most 15 uVrms | 12.0 uVrms (0 C), 14.8 uVrms (85 C), 12.7 uVrms (27 C, stretch 8) | noise |

@@ -50,14 +50,17 @@ SETTLE and 0.7 us of listening).
 | short | tt | 0.2 ns | 31852 | 8586 | 138 | 3.71 | 267 s |
 | short, abstol 1e-10, vntol 1e-5 | tt | 0.2 ns | 33035 | 8754 | 191 | 3.77 | 228 s |
 | short | tt | 0.3 ns | not finished | | | | stopped at 812 s |
+| short, itl4 20 | tt | 0.2 ns | 31852 | 8586 | 138 | 3.71 | 194 s |
+| short, trtol 3 | tt | 0.2 ns | 49130 | 9741 | 565 | 5.04 | 289 s |
 | short, no interpolation | tt | 1 ns | 56900 | 5099 | 883 | 11.2 | 384 s |
 
 The plain-cell rows come from `signoff sim signoff/areta.toml system --samples 0 -j 3` before the
 netlist change. The junctions and wire loads take 14% of the iterations away at tt and add 3% at
 slow_cold and 2% at fast_hot. They do not make a larger step usable. Above 0.2 ns Newton fails after the
 clock edges far more often, one step in six is rejected at 1 ns, and the run costs more than at
-0.2 ns, so 0.2 ns stays. The looser tolerances gave no fewer iterations on the short run, and a Newton limit of 20
-iterations a step (itl4) gave exactly the counts of the default 10.
+0.2 ns, so 0.2 ns stays. The looser tolerances gave no fewer iterations on the short run, a Newton limit of 20
+iterations a step (itl4) gave exactly the counts of the default 10, and a tighter truncation
+tolerance (trtol 3) gave 54% more iterations.
 
 With 1 ns the points gather after both clock edges (about 15 in the 2 ns after the rising edge and
 12 after the falling edge) and the step stays near 0.4 ns through the low half of the clock, where
