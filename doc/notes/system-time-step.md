@@ -81,9 +81,9 @@ durations are in clock cycles.
 | vcm_error_mv | -0.735 | -0.733 | -0.481 | -0.453 | -0.622 | -0.505 |
 | BIAS | 11.99 | 11.99 | 11.99 | 11.98 | 12.00 | 12.00 |
 | SETTLE with UNCLAMP | 13.00 | 12.99 | 12.99 | 12.99 | 12.99 | 12.99 |
-| RETURN | 23.94 | 23.94 | 23.94 | 23.93 | 23.95 | 23.95 |
+| RETURN | 23.94 | 23.94 | 23.94 | 23.95 | 23.93 | 23.95 | 23.95 | 23.95 |
 | RELEASE with UNCLAMP | 9.00 | 8.99 | 8.99 | 8.99 | 8.99 | 8.99 |
-| sequence_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| sequence_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 
 The wake-up at tt moved because the output in reset sits at the edge of its 5 mV band (see the note
 on the wake-up band). The active power rose by 16 uW at slow_cold, about what the added
@@ -95,15 +95,15 @@ cut there (the 3.1 us run at tt gave exactly those), except the output spread, w
 the last microsecond and so over an earlier window. The spread moves between 2.96 mV and 3.75 mV
 from one microsecond to the next in the 4.5 us run at tt.
 
-| figure | tt, 4.5 us, plain | tt, 4.5 us, loads | tt, 3.1 us | slow_cold, 3.1 us | fast_hot, 3.1 us |
-|---|---|---|---|---|---|
-| vcm_error_mv | -0.692 | -0.650 | -0.650 | -0.535 | -0.483 |
-| vcm_charged | 1 | 1 | 1 | 1 | 1 |
-| ready_at_end | 1 | 1 | 1 | 1 | 1 |
-| RETURN | 23.94 | 23.94 | 23.94 | 23.93 | 23.95 |
-| RELEASE with UNCLAMP | 9 | 9 | 9 | 8.99 | 8.99 |
-| sequence_errors | 0 | 0 | 0 | 0 | 0 |
-| out_spread_mv | 2.79 | 3.53 | 3.70 | 3.20 | 0.94 |
+| figure | tt, 4.5 us, plain | tt, 4.5 us, loads | tt, 3.1 us | slow_cold, 4.5 us, plain | slow_cold, 3.1 us | fast_hot, 4.5 us, plain | fast_hot, 3.1 us |
+|---|---|---|---|---|---|---|---|
+| vcm_error_mv | -0.692 | -0.650 | -0.650 | -0.569 | -0.535 | -0.625 | -0.483 |
+| vcm_charged | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| ready_at_end | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| RETURN | 23.94 | 23.94 | 23.94 | 23.95 | 23.93 | 23.95 | 23.95 |
+| RELEASE with UNCLAMP | 9 | 9 | 9 | 8.98 | 8.99 | 8.99 | 8.99 |
+| sequence_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| out_spread_mv | 2.79 | 3.53 | 3.70 | 2.41 | 3.20 | 0.32 | 0.94 |
 
 ## Mismatch sample 6
 
@@ -131,7 +131,11 @@ to 1.5 us, while listening:
 The samples spread over 0.813 V to 0.907 V of vcm and 2.30 mA to 3.52 mA of supply current. Four
 of them need more than 5 iterations a point in this window (4, 7, 10 and 6). Sample 10 needs 9.3
 with a vcm and a current close to the others, so the hot bias of sample 6 is not the only way into
-these Newton failures.
+these Newton failures. We wrote every node of sample 10 and of the run without mismatch over 0.2 us to 0.6 us
+(step limit 0.2 ns, no interpolation) and summed the voltage steps that reverse from one time point
+to the next. The flip-flops' internal clock and data nodes lead that sum in both runs by about the
+same amount. Among the analog nodes the buffer output and the OTA output reverse 30% to 40% more in
+sample 10, which points at the output stage and the sampler but does not prove it.
 
 The full ten-sample run (`signoff sim signoff/areta.toml system --corner tt`) was not made in this
 round, because sample 6 alone would need about 50 minutes of CPU on the shared machine (its first
@@ -151,8 +155,8 @@ before, the open-loop sweep. The power-down rows add its two transients.
 | system | slow_cold | 1898 s, 282219, 61296 | 2274 s, 289864, 61559 | the same |
 | system | fast_hot | 1535 s, 217675, 58510 | 1930 s, 222617, 58683 | the same |
 | early_transmit | tt | 970 s, 150579, 27663 | 674 s, 103480, 19109 | hand runs |
-| early_transmit | slow_cold | not run | 778 s, 112678, 19013 | hand run |
-| early_transmit | fast_hot | not run | 489 s, 67581, 17363 | hand run |
+| early_transmit | slow_cold | 774 s, 142735, 26916 | 778 s, 112678, 19013 | hand runs |
+| early_transmit | fast_hot | 533 s, 84699, 24676 | 489 s, 67581, 17363 | hand runs |
 | gain | tt, 0 C | 823 s, 912716 in the sweep and 27014 in the transients | 15.7 s, 27031, 9035 | before a hand run, after `signoff sim signoff/areta.toml gain --samples 0 -j 1` |
 | gain | tt, 85 C | not run | 13.7 s, 27065, 9030 | the same |
 | gain | slow_cold, 0 C | not run | 13.7 s, 27044, 9030 | the same |
