@@ -43,9 +43,7 @@ xadc out clk clkb vdd 0 adc_sampler
 
 * The step is held at 0.2 ns. At 0.5 ns the flip-flops of the sequencer lost state in some
 * runs without any error from the simulator, and the Newton iterations per step went up.
-* The run ends 1.2 us after the reset releases (1.9 us), which leaves the measurement its 1 us of
-* listening and the vcm tap its 0.5 us after fast falls.
-.tran 0.5n 3.1u 0 0.2n
+.tran 0.5n 4.5u 0 0.2n
 .control
 set num_threads=1
 option interp
