@@ -89,21 +89,22 @@ The wake-up at tt moved because the output in reset sits at the edge of its 5 mV
 on the wake-up band). The active power rose by 16 uW at slow_cold, about what the added
 capacitance draws from the 40 MHz clock.
 
-The early-transmit bench keeps the 0.2 ns step and now ends at 3.1 us instead of 4.5 us, 1.2 us after
-the reset releases. Its first 3.1 us are the same run, so the figures are those of the 4.5 us run
-cut there (the 3.1 us run at tt gave exactly those), except the output spread, which is taken over
-the last microsecond and so over an earlier window. The spread moves between 2.96 mV and 3.75 mV
-from one microsecond to the next in the 4.5 us run at tt.
+The early-transmit bench keeps the 0.2 ns step and its 4.5 us. We tried ending it at 3.1 us, 1.2 us
+after the reset releases. The first 3.1 us are the same run, and the 3.1 us run at tt gave exactly
+the figures of the 4.5 us run cut there, except the output spread, which is taken over the last
+microsecond. At tt that spread moves between 2.5 mV and 3.7 mV from one window to the next, but at
+fast_hot the output still settles and the spread falls from 0.94 mV (window ending at 3.1 us) to
+0.36 mV (ending at 4.5 us). The shorter run would have changed that figure, so it was not kept.
 
-| figure | tt, 4.5 us, plain | tt, 4.5 us, loads | tt, 3.1 us | slow_cold, 4.5 us, plain | slow_cold, 3.1 us | fast_hot, 4.5 us, plain | fast_hot, 3.1 us |
-|---|---|---|---|---|---|---|---|
-| vcm_error_mv | -0.692 | -0.650 | -0.650 | -0.569 | -0.535 | -0.625 | -0.483 |
-| vcm_charged | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| ready_at_end | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| RETURN | 23.94 | 23.94 | 23.94 | 23.95 | 23.93 | 23.95 | 23.95 |
-| RELEASE with UNCLAMP | 9 | 9 | 9 | 8.98 | 8.99 | 8.99 | 8.99 |
-| sequence_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| out_spread_mv | 2.79 | 3.53 | 3.70 | 2.41 | 3.20 | 0.32 | 0.94 |
+| figure | tt plain | tt loads | slow_cold plain | slow_cold loads | fast_hot plain | fast_hot loads |
+|---|---|---|---|---|---|---|
+| vcm_error_mv | -0.692 | -0.650 | -0.569 | -0.535 | -0.625 | -0.483 |
+| vcm_charged | 1 | 1 | 1 | 1 | 1 | 1 |
+| ready_at_end | 1 | 1 | 1 | 1 | 1 | 1 |
+| RETURN | 23.94 | 23.94 | 23.95 | 23.93 | 23.95 | 23.95 |
+| RELEASE with UNCLAMP | 9.00 | 9.00 | 8.98 | 8.99 | 8.99 | 8.99 |
+| sequence_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| out_spread_mv | 2.79 | 3.53 | 2.41 | 2.76 | 0.32 | 0.36 |
 
 ## Mismatch sample 6
 
@@ -154,9 +155,9 @@ before, the open-loop sweep. The power-down rows add its two transients.
 | system | tt | 2056 s, 300350 iterations, 62720 points | 1954 s, 259321, 61393 | before `signoff sim signoff/areta.toml system --samples 0 -j 3`, after a hand run |
 | system | slow_cold | 1898 s, 282219, 61296 | 2274 s, 289864, 61559 | the same |
 | system | fast_hot | 1535 s, 217675, 58510 | 1930 s, 222617, 58683 | the same |
-| early_transmit | tt | 970 s, 150579, 27663 | 674 s, 103480, 19109 | hand runs |
-| early_transmit | slow_cold | 774 s, 142735, 26916 | 778 s, 112678, 19013 | hand runs |
-| early_transmit | fast_hot | 533 s, 84699, 24676 | 489 s, 67581, 17363 | hand runs |
+| early_transmit | tt | 970 s, 150579, 27663 | 1092 s, 142504, 27378 | hand runs |
+| early_transmit | slow_cold | 774 s, 142735, 26916 | 923 s, 141045, 26847 | hand runs |
+| early_transmit | fast_hot | 533 s, 84699, 24676 | 662 s, 93397, 24979 | hand runs |
 | gain | tt, 0 C | 823 s, 912716 in the sweep and 27014 in the transients | 15.7 s, 27031, 9035 | before a hand run, after `signoff sim signoff/areta.toml gain --samples 0 -j 1` |
 | gain | tt, 85 C | not run | 13.7 s, 27065, 9030 | the same |
 | gain | slow_cold, 0 C | not run | 13.7 s, 27044, 9030 | the same |
