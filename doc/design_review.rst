@@ -155,7 +155,12 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
      - The whole CI takes 52 minutes against 30, and one mismatch sample of the whole-circuit bench
        28 minutes.
      - high
-     - RUNTIME_FIX
+     - The sequencer netlist carries junction areas and a wire load on every net. No step cap above
+       0.2 ns kept Newton converging after the clock edges, so the cap stays (Gear at 0.5 ns gave
+       as many time points over the whole run). The gain bench's open-loop sweep moved to the
+       ``ota_gain`` bench (823 s to 16 s a run), and the power-down run with the clock stopped lets
+       the step grow. The drawn cells are simulated from an extraction with their fingers merged,
+       not one device per finger.
      - The whole CI on a clean clone, timed, with the slowest single run (see the notes on the
        whole-circuit bench's run time).
    * - L8
@@ -204,6 +209,8 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
        Newton failures; the flip-flops' internal nodes float.
      - medium
      - The bias core is 16 times wider at 160 uA, which halved the spread of VCM and current over
-       the ten samples (see the note on vcm as an AC ground). SAMPLE_FIX
+       the ten samples (see the note on vcm as an AC ground).
+       Junction areas and wire loads on the sequencer's cells did not change sample 6's Newton
+       failures (13.3 iterations a point over its first 1.5 us with and without them).
      - The ten ``system`` samples print ``vcm_v`` and ``supply_ma``; project rows
        gain_32db_mismatch and output_dc_mismatch in the same samples.
