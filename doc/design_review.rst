@@ -122,8 +122,11 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
        and the bias core's noise reaches the pair's non-inverting input.
      - high
      - VCM is held on 5 pF behind a pseudo-resistor four times longer, and the OTA runs at 2.85 mA
-       with a 23 mS pair. The bias core is no longer among the largest contributions.
-     - ``noise`` bench at every corner, 0 and 85 C (row noise); the stretch is printed at tt.
+       with a 23 mS pair. The bias core is no longer among the largest contributions. On the
+       extracted core the noise is 8.49 to 11.28 uVrms over the corners at 0 and 85 C, and
+       9.51 uVrms at tt and 27 C against the 8 uVrms stretch, which is listed.
+     - ``noise`` bench at every corner, 0 and 85 C (row noise), in the whole ``signoff run`` on
+       a6f84e4; the stretch is printed at tt.
    * - L2
      - A gain code changed while listening switches a charged spare capacitor onto the summing
        node, and the output is lost for about a millisecond.
@@ -161,8 +164,10 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
        ``ota_gain`` bench (823 s to 16 s a run), and the power-down run with the clock stopped lets
        the step grow. The drawn cells are simulated from an extraction with their fingers merged,
        not one device per finger.
-     - The whole CI on a clean clone, timed, with the slowest single run (see the notes on the
-       whole-circuit bench's run time).
+     - The whole ``signoff run signoff/areta.toml`` on a6f84e4 took 74 minutes in its spec
+       check; its thirteen whole-circuit runs took 1637 to 2317 s each. A larger cap with sharper
+       clock edges and ngspice's device bypass were tried and not kept (see the note on the
+       whole-circuit time step). Not met: listed as system_runtime, with its three attempts.
    * - L8
      - No schematic carries wire loads, and the OTA's and the bias's well diodes are given in m2,
        so those wells have no capacitance.
@@ -171,7 +176,8 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
        drawn OTA, capacitor bank and reset switch drop theirs. The OTA's and the bias's wells are
        their junction capacitance, because the kit's diode at its real area stops ngspice (see the
        note on the well diode). The T/R switch and the buffer keep the kit's diodes.
-     - WIRE_TABLE
+     - The extracted wiring of the drawn core against the estimates it replaced, in the table
+       below.
    * - L9
      - The noise bench's transducer is 8.5 ohm in series with 2.5 nF, not the Butterworth-Van
        Dyke model.
@@ -183,9 +189,11 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
      - The OTA's gain is 59.2 dB at slow_cold and 85 C against the 66 dB of the budget, and the
        reset switch steps the output by about 10 mV.
      - low
-     - Longer mirror, cascodes at their replica's density and C_S at 42 units. The OTA's gain is
-       62.1 to 66.0 dB and every gain error stays at least 0.15 dB inside its limit. The reset
-       step depends on the switch size and on its driver (see the note on the reset step).
+     - Longer mirror, cascodes at their replica's density and C_S at 42 units. On the extracted
+       core the OTA's gain is 62.9 to 66.2 dB and the gain errors are -0.11 to +0.24 dB, at least
+       0.26 dB inside their limits at every corner, 0 and 85 C. The reset step is 1.1 to 4.2 mV
+       at the corners and up to 5.5 mV in one mismatch sample (listed as reset_injection; see
+       the note on the reset step).
      - ``gain`` bench at every corner, 0 and 85 C, with ``ota_dc_gain_db``; ``system`` bench's
        ``reset_step_mv``.
    * - L11
@@ -211,6 +219,73 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
      - The bias core is 16 times wider at 160 uA, which halved the spread of VCM and current over
        the ten samples (see the note on vcm as an AC ground).
        Junction areas and wire loads on the sequencer's cells did not change sample 6's Newton
-       failures (13.3 iterations a point over its first 1.5 us with and without them).
+       failures (13.3 iterations a point over its first 1.5 us with and without them). With the
+       wider bias core, sample 6 takes 4.1 iterations a point and 1972 s, and the ten samples take
+       1871 to 2317 s (median 2158 s) in the whole run on a6f84e4, VCM 0.854 to 0.881 V and
+       supply 4.40 to 4.90 mA.
      - The ten ``system`` samples print ``vcm_v`` and ``supply_ma``; project rows
        gain_32db_mismatch and output_dc_mismatch in the same samples.
+
+Wire loads of the drawn core
+----------------------------
+
+Estimates are the wire-load capacitors that ``cells/ota.sch`` carried before the OTA was drawn
+(commit 2b6d8e6). Extracted figures are the sum of every capacitor that Magic's extraction puts on
+the net in ``build/pex/ota.spice`` (``make pex``, layout of commit 13e56e6), to any other net,
+junctions excluded, since the devices carry those. The capacitor bank and the reset switch never
+carried estimates: their extracted figures are given for the record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 14 14
+
+   * - net
+     - where it runs
+     - estimate (fF)
+     - extracted (fF)
+   * - ota fa
+     - folding node over MP1, M1 and MC1
+     - 15
+     - 306
+   * - ota fb
+     - folding node over MP2, M2 and MC2
+     - 15
+     - 305
+   * - ota out
+     - MC2, MN4, RZ and the feedback network
+     - 20
+     - 64
+   * - ota xa
+     - mirror gate line
+     - 10
+     - 84
+   * - ota tail
+     - pair sources to the tail device
+     - 15, and 330 for the p-well junction
+     - 439, of which about 100 is the deep-n-well p-well to vdd
+   * - ota inn
+     - pair gate to the capacitor bank
+     - 10
+     - 68
+   * - cap_bank inn
+     - summing node over the unit array
+     - none
+     - 1657, mostly the metal4 to metal3 overlap over each unit that the extraction counts
+       as wiring (see signoff/pending, mim_extraction)
+   * - cap_bank rx
+     - input plates of the C_S units
+     - none
+     - 1344, the same overlap
+   * - reset_pr inn
+     - switch and pseudo-resistor to the summing node
+     - none
+     - 19
+   * - reset_pr out
+     - switch and pseudo-resistor to the OTA output
+     - none
+     - 17
+
+The folding nodes carry twenty times their estimate, because the 900 um current sources and the
+cascodes are spread across the cell's width; the OTA's phase margin at 20 dB on the drawn core
+(73.2 to 76.0 degrees in ``signoff run signoff/preamp_core.toml``) still leaves the limit far.
+

@@ -7,11 +7,12 @@ the transducer is being discharged, so it keeps its DC operating point through t
 flipped-voltage-follower buffer drives the ADC's 2 pF sampling capacitor, a beta-multiplier bias
 feeds every block, and a small sequencer gives a defined power-down and wake-up.
 
-The whole receive path is built as first-cut transistors and works at the typical corner. Corners,
-mismatch, the model and the sequencer's own checks are not done yet; `signoff/pending` lists them
-with every figure that is not met. The preamplifier core (the OTA, the capacitor bank and the reset
-switch) is drawn in Magic and signed off in `signoff/preamp_core.toml`, and every bench of
-`signoff/areta.toml` simulates its extracted netlist.
+The whole receive path is built on transistors and meets every locked row at every corner and
+temperature, in the ten mismatch samples, with the preamplifier core (the OTA, the capacitor bank
+and the reset switch) drawn in Magic, signed off in `signoff/preamp_core.toml` and simulated from
+its extraction in every bench of `signoff/areta.toml`. The model, the sequencer's own checks and
+flow, the make targets for the gain matrix, two planted faults and the datasheet are not done yet,
+and the whole CI takes about 75 minutes against the 30 it should; `signoff/pending` lists them.
 
 ```
           VDD5                                          VDD (1.8 V)
@@ -29,37 +30,44 @@ switch) is drawn in Magic and signed off in `signoff/preamp_core.toml`, and ever
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, at the typical corner (tt,
-1.8 V and 5.0 V, 27 C, or 0 C and 85 C where the row asks for both temperatures). They come from
-the whole `signoff run signoff/areta.toml` on commit 9f2c086 (22 December). The vcm rows come from
-the corrected frozen-vcm check run on the waveforms of that run (see the notes). No figure in this table is from an extracted layout or from the model.
+Figures on the extracted core (OTA, capacitor bank, reset switch from `make pex`) with the other
+blocks as schematics carrying estimated wire loads, and the sequencer as the kit's cells on
+transistors. They come from the whole `signoff run signoff/areta.toml` on commit a6f84e4
+(23 December), except the slow_cold runs of the system, early-transmit and power-down benches,
+which stopped there with a simulator error and come from `signoff sim signoff/areta.toml BENCH
+--corner slow_cold --samples 0` with those decks' gmin and abstol changed (see the note on gmin
+in the sequencer's transients). signoff labels every figure of `signoff/areta.toml` "on the
+schematic" although its run folders hold the extracted cells (listed as extracted_label). No figure
+is from the model.
 
-| row | limit | figure at tt | bench |
-|---|---|---|---|
-| function_typical (echo gain, 32 dB code) | 30.5 to 33.0 dB | 31.97 dB | system |
-| gain error, 20 / 26 / 32 dB codes | within 0.5 dB | +0.08 / +0.06 / +0.00 dB (0 C), +0.05 / +0.02 / -0.07 dB (85 C) | gain |
-| OTA open-loop DC gain at the operating point (budget 66 dB) | not a row | 67.7 dB (0 C), 64.4 dB (85 C) | gain (moved to ota_gain) |
-| buffer small-signal gain at 5 MHz (budget 0.980) | not a row | 0.988 | gain |
-| -3 dB bandwidth at 32 dB | at least 20 MHz | 120.0 MHz (0 C), 122.6 MHz (85 C) | bandwidth |
-| input noise, 0.5 to 15 MHz, 32 dB | at most 15 uVrms | 12.0 uVrms (0 C), 14.8 uVrms (85 C), 12.7 uVrms (27 C, stretch 8) | noise |
-| wake-up, PD release to OUT within 5 mV | at most 2 us | 0.25 us | system |
-| recovery, closing to OUT within 20 mV | at most 1.5 us | 0.01 us | system |
-| highest switch junction forward voltage | at most 0.3 V | 0.20 V (Ma drain) | system |
-| power-down current, clock running | at most 5 uA | -0.0035 uA (the clock source supplies the difference), 0.0016 uA with the clock stopped | powerdown |
-| active power, both supplies | at most 12 mW | 5.11 mW | system |
-| phase margin, 20 dB code | at least 55 deg | 56.3 deg (0 C), 57.4 deg (85 C) | loop |
-| phase margin in reset, 32 dB code | at least 45 deg | 68.1 deg (0 C), 67.8 deg (85 C) | loop |
-| buffer loop phase margin into 2 pF | at least 45 deg | 61.0 deg (0 C), 61.4 deg (85 C) | buffer_loop |
-| beta multiplier start-up | at most 1 us | 0.053 us | startup |
-| vcm against its final value when fast falls | within 5 mV | -0.73 mV | system |
-| TX_EN during BIAS: vcm when fast falls after RETURN | within 5 mV | -0.69 mV | early_transmit |
+| row | limit | tt (27 C, or 0 C / 85 C) | over the corners, 0 C and 85 C | bench |
+|---|---|---|---|---|
+| function_typical, function_corners (echo gain, 32 dB code) | 30.5 to 33.0 dB | 31.86 dB | 31.68 (slow_cold) to 32.00 dB (fast_hot) | system |
+| gain error, 20 / 26 / 32 dB codes | within 0.5 dB | +0.24 / +0.18 / +0.05 dB (0 C), +0.23 / +0.16 / +0.03 dB (85 C) | -0.11 dB (32 dB, slow_cold, 85 C) to +0.24 dB (20 dB, fast_hot, 0 C) | gain |
+| gain error at 32 dB, ten mismatch samples (project row) | within 0.5 dB | +0.024 to +0.069 dB | | gain |
+| OTA open-loop DC gain (stretch, budget 66 dB) | at least 66 dB | 66.0 / 64.7 dB | 62.9 dB (slow_cold, 85 C) to 66.2 dB | ota_gain |
+| -3 dB bandwidth at 32 dB | at least 20 MHz | 50.4 / 49.3 MHz | 39.0 MHz (slow_cold, 85 C) to 65.2 MHz | bandwidth |
+| input noise, 0.5 to 15 MHz, 32 dB | at most 15 uVrms | 9.01 / 10.60 uVrms | 8.49 to 11.28 uVrms (slow_cold, 85 C) | noise |
+| input noise at tt (stretch) | at most 8 uVrms | 9.51 uVrms, missed | | noise |
+| wake-up, PD release to OUT within 5 mV | at most 2 us | 0.225 us | 0.200 to 0.275 us (slow_cold) | system |
+| recovery, closing to OUT within 20 mV | at most 1.5 us | 0.035 us | 0.010 to 0.159 us (slow_cold); 0.035 us in each mismatch sample | system |
+| highest switch junction forward voltage | at most 0.3 V | 0.200 V (Ma drain) | 0.177 to 0.228 V (fast_hot) | system |
+| power-down current, clock running | at most 5 uA | -0.004 uA (the clock source supplies the difference); 0.001 uA with the clock stopped | 0.114 uA (fast_hot) | powerdown |
+| active power, both supplies | at most 12 mW | 8.34 mW | | system |
+| phase margin, 20 dB code | at least 55 deg | 75.6 / 75.5 deg | 73.2 deg (fast_hot, 85 C) to 76.0 deg | loop |
+| phase margin in reset, 32 dB code | at least 45 deg | 81.2 / 82.1 deg | 74.6 deg (slow_cold, 0 C) to 82.1 deg | loop |
+| buffer loop phase margin into 2 pF | at least 45 deg | 60.5 / 60.9 deg | 57.8 deg (fast_hot, 0 C) to 63.5 deg | buffer_loop |
+| beta multiplier start-up | at most 1 us | 0.029 us | 0.023 to 0.038 us (slow_cold) | startup |
+| vcm against its final value when fast falls (project row) | within 5 mV | -0.20 mV | -0.55 mV (slow_cold) | system |
+| state durations against the RTL (project row) | no difference | 0 | 0 | system |
+| TX_EN during BIAS: vcm, READY, state durations (project rows) | within 5 mV, READY, no difference | -0.22 mV, READY, 0 | met at every corner | early_transmit |
+| spread of the listening DC level at the ADC, ten samples (project row) | sigma at most 10 mV | 6.86 mV (357 to 378 mV) | | system |
 
-The same run covers slow_cold (ss, 1.62 V and 4.5 V, 0 C) and fast_hot (ff, 1.98 V and 5.5 V,
-85 C), each at 0 C and 85 C where a row asks for both. Over those the gain errors stay within
--0.33 dB (32 dB code, slow_cold at 85 C), the bandwidth is at least 97.8 MHz, the 20 dB phase
-margin is at least 55.1 deg (fast_hot at 0 C), the reset margin at least 50.3 deg and the buffer
-margin at least 59.0 deg. Noise misses its limit at fast_hot and 85 C (26.3 uVrms), and that row
-stands in `signoff/pending`.
+The ten mismatch samples print VCM 0.854 to 0.881 V and supply current 4.40 to 4.90 mA. The
+reset's release steps the output by 1.1 to 4.2 mV at the corners and by up to 5.5 mV in one sample,
+against the 5 mV of the plan's budget (no row; listed). The crossings of the ranges (ff at 1.62 V
+and 85 C, ss and ff with the passives the other way) meet every row on each block's shortest
+bench; their note has the figures.
 
 ## Use
 
@@ -128,19 +136,11 @@ three cells their layouts too, so its benches run on the extracted core.
 device per schematic device (`scripts/pex_netlist.py`), into `build/pex/CELL.spice`. Both
 configurations simulate these netlists.
 
-The extracted core gives the 20 dB loop 73.2 to 76.0 degrees of phase margin over the corners at
-0 C and 85 C, with the OTA output at 0.846 to 0.930 V. The same bench on the schematics gives 72.2
-to 75.7 degrees with the OTA output within 0.5 mV of those levels. The short areta benches give the following
-at tt on the extracted core, at 0 C and 85 C. They were not rerun on the schematics at the present
-sizes, and gain, system, early-transmit, power-down and start-up have not been run on this layout.
-
-| figure | extracted core |
-|---|---|
-| phase margin, 20 dB code | 75.6 / 75.5 deg |
-| reset phase margin, 32 dB code | 81.2 / 82.1 deg |
-| input noise, 32 dB | 9.01 / 10.60 uVrms (9.51 uVrms at 27 C) |
-| -3 dB bandwidth, 32 dB | 50.4 / 49.3 MHz |
-| midband gain, 32 dB code | 31.95 / 31.94 dB |
+The extracted core gives the 20 dB loop of `core_loop` 73.2 to 76.0 degrees of phase margin over
+the corners at 0 C and 85 C, with the OTA output at 0.846 to 0.930 V (`signoff run
+signoff/preamp_core.toml`, SIGNOFF PASS). Every figure in the results above is from the extracted
+core. The design review's table compares the extracted wiring of the OTA with the wire loads its
+schematic carried before it was drawn.
 
 The drawn reset switch couples inn to out by 3.8 fF, under 1% of C_u, which sits in parallel with
 C_F. The layout notes in `doc/notes/` give the floorplans and what was changed on the way.
@@ -177,7 +177,7 @@ deck's waveforms; each has its tests in `tests/`.
 
 | bench | figures |
 |---|---|
-| system | echo_gain_db, wakeup_us, recovery_us, junction_forward_v, active_mw, vcm_error_mv, sequence_errors |
+| system | echo_gain_db, wakeup_us, recovery_us, junction_forward_v, active_mw, vcm_error_mv, sequence_errors, reset_step_mv, out_dc_mv, vcm_v, supply_ma |
 | early_transmit | TX_EN rising four cycles after PD release: vcm_charged, ready_at_end, sequence_errors |
 | gain | error_20db, error_26db, error_32db, buffer_gain |
 | ota_gain | ota_dc_gain_db (open loop at the closed-loop operating point) |
@@ -193,6 +193,12 @@ edge. It gives a wake-up time only when vcm is within 5 mV of its final DC value
 settles to) at the moment fast falls, because a frozen vcm error decays over milliseconds. It also
 checks the state durations of the sequencer on transistors, since a numerical upset of a
 flip-flop gives plausible but wrong waveforms.
+
+Both configurations set ngspice's gmin to 1e-15 S, because the default 1e-12 S across every
+junction moves inn, which only the pseudo-resistor holds. The three benches that run the sequencer
+(system, early_transmit, powerdown) set it back to 1e-12 S with abstol at 100 pA in their control
+section, because at 1e-15 they stopped at slow_cold (see the note on gmin in the sequencer's
+transients).
 
 ngspice has no periodic noise analysis, so the noise figure comes from `.noise` with the circuit
 held in its listening state. The kit's model gives a fully-on nfet_g5v0d10v5 negative thermal

@@ -181,3 +181,35 @@ not kept.
 The whole CI was not run in this round, so its time on 8 cores is not known. The gain bench had
 been the largest share after the whole-circuit bench (twelve runs with the planted fault), and
 mismatch sample 6 still sets the tail.
+
+## The whole run with the drawn core, and two more settings
+
+The whole `signoff run signoff/areta.toml` on a6f84e4 (drawn core extracted, eight runs at a
+time on the 8 cores) took 4432 s in its spec check, 74 minutes, against the 30 of the issue. The
+thirteen whole-circuit runs set it: 1637 s (fast_hot) to 2317 s (sample 1) each, with the ten
+samples between 1871 and 2317 s (median 2158 s), so no sample is more than 1.1 times their median any more
+(sample 6: 1972 s, 4.1 iterations a point, against 13.3 before the bias core was widened).
+Whole-circuit runs at tt take 62.7k points, 4.4 iterations a point.
+
+Two settings were tried on the whole-circuit deck after it, each against the deck at its 0.2 ns cap
+with the same gmin and abstol (hand runs of the decks that signoff wrote, three or more runs
+sharing the machine):
+
+| setting | tt | fast_hot | slow_cold |
+|---|---|---|---|
+| 0.2 ns cap, 1 ns clock edges (the deck) | 1733 s, 250710 iterations, 62538 points | 1362 s, 192875, 58325 | 1525 s, 216507, 59497 (`signoff sim`) |
+| 1 ns cap, 0.2 ns clock edges | 1176 s, 166001, 30558 | 1670 s, 243442, 37732 | 1147 s, 160676, 28095 |
+
+With 0.2 ns edges the step can grow between edges (66 points a clock period against 150), but the
+figures moved: wake-up 5.22 us against 0.225 us and echo gain 32.47 against 31.85 dB at tt, a
+reset step of -11.0 mV against +4.2 mV and wake-up 2.57 us at slow_cold, and no figures at all at
+fast_hot. It was not kept. ngspice's device bypass (`option bypass=1`) ran the first 0.8 us at tt
+in 238 s against 296 s with 5% more iterations and moved the output by 1 mV at the end, so it was
+not kept either. A clock written as a PWL with a corner every 0.1 ns along its edges and a 2 ns
+cap took 14353 points and 8 iterations a point over the first 2 us, against 7177 points at a
+0.5 ns cap, because ngspice restarts its step after every corner.
+
+None of these brings the whole CI near 30 minutes: the thirteen whole-circuit runs alone need about
+27000 s of one core under the eight-way load. The sequencer's clocked netlist sets the step from
+the first clock edge to the last, so the way that is left is in the sequencer (stopping its clock
+while it listens, the next issue's work on the clock gate) or in fewer clock periods per run.
