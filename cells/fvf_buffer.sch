@@ -75,14 +75,14 @@ C {lab_pin.sym} 380 570 0 1 {name=l39 sig_type=std_logic lab=out}
 C {lab_pin.sym} 380 540 0 1 {name=l40 sig_type=std_logic lab=out}
 T {7.2 mS and gm ro 78 at 0.34 mA} 420 580 0 0 0.2 0.2 {}
 T {FOLLOWER IN ITS OWN WELL} 320 460 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/diode.sym} 360 720 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=800 perim=120 spiceprefix=X}
+C {capa.sym} 360 720 0 0 {name=CWELL1 m=1 value=0.23p footprint=1206 device="well junction"}
 C {lab_pin.sym} 360 750 0 1 {name=l41 sig_type=std_logic lab=out}
 C {lab_pin.sym} 360 690 0 1 {name=l42 sig_type=std_logic lab=vdd}
-T {p-well of M1, 40 x 20 um} 420 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 360 900 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=1300 perim=150 spiceprefix=X}
+T {p-well of M1 on the deep n-well, 800 um2 and 120 um at 1.4 V reverse; the kit diode stops ngspice} 420 760 0 0 0.2 0.2 {}
+C {capa.sym} 360 900 0 0 {name=CWELL2 m=1 value=0.14p footprint=1206 device="well junction"}
 C {lab_pin.sym} 360 930 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 870 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {deep n-well, 50 x 26 um} 420 940 0 0 0.2 0.2 {}
+T {deep n-well on the substrate, 1300 um2 and 150 um at 1.8 V reverse} 420 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 0 0 0 {name=Mf W=80 L=0.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 0 0 0 {name=l46 sig_type=std_logic lab=x}

@@ -24,14 +24,14 @@ C {lab_pin.sym} -20 180 0 0 {name=l6 sig_type=std_logic lab=sw_g}
 C {lab_pin.sym} 20 210 0 1 {name=l7 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 180 0 1 {name=l8 sig_type=std_logic lab=s}
 T {2.9 ohm at 4.5 V drive} 60 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 360 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=3200 perim=250 spiceprefix=X}
+C {capa.sym} 0 360 0 0 {name=CWELL1 m=1 value=0.62p footprint=1206 device="well junction"}
 C {lab_pin.sym} 0 390 0 1 {name=l9 sig_type=std_logic lab=s}
 C {lab_pin.sym} 0 330 0 1 {name=l10 sig_type=std_logic lab=vdd5}
-T {p-well of the pair, 85 x 38 um} 60 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 0 540 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=4500 perim=280 spiceprefix=X}
+T {p-well of the pair on the deep n-well, 3200 um2 and 250 um at 5 V reverse; the kit diode stops ngspice} 60 400 0 0 0.2 0.2 {}
+C {capa.sym} 0 540 0 0 {name=CWELL2 m=1 value=0.25p footprint=1206 device="well junction"}
 C {lab_pin.sym} 0 570 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 510 0 1 {name=l12 sig_type=std_logic lab=vdd5}
-T {deep n-well, 95 x 48 um} 60 580 0 0 0.2 0.2 {}
+T {deep n-well on the substrate, 4500 um2 and 280 um at 5 V reverse} 60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 720 0 0 {name=Mc W=680 L=0.5 nf=68 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l13 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 720 0 0 {name=l14 sig_type=std_logic lab=rtz_g}

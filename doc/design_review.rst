@@ -48,8 +48,10 @@ how the design answers it and where it is checked. "Listed" means the check is n
      - high
      - Mc is in the substrate with its body at VSS, Ma and Mc are equal. OFF is the return-to-zero
        state and PD is masked while TX_EN is high.
-     - ``system`` bench: ``junction_forward_v`` over Ma, Mb, Mc, Mk and both well diodes, each printed,
-       at every corner. The PD-during-transmit variant is listed.
+     - ``system`` bench: ``junction_forward_v`` over Ma, Mb, Mc, Mk and both well junctions, each
+       printed, at every corner. The well junctions are read from their node voltages, since they
+       are simulated as their capacitance (see the note on the well diode). The PD-during-transmit
+       variant is listed.
    * - R5
      - Gain error at 32 dB. A single folded cascode at 1.62 V gives about 60 dB, and with the buffer's
        gm ro at 30 the error is -0.59 dB.
@@ -175,7 +177,8 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
      - Every schematic cell carries estimated wire loads, one per long net, with their basis. The
        drawn OTA, capacitor bank and reset switch drop theirs. The OTA's and the bias's wells are
        their junction capacitance, because the kit's diode at its real area stops ngspice (see the
-       note on the well diode). The T/R switch and the buffer keep the kit's diodes.
+       note on the well diode). The T/R switch's and the buffer's wells followed, after their kit
+       diodes stopped a whole-circuit run on the 5 V supply's current.
      - The extracted wiring of the drawn core against the estimates it replaced, in the table
        below.
    * - L9

@@ -7,9 +7,10 @@ the transducer is being discharged, so it keeps its DC operating point through t
 flipped-voltage-follower buffer drives the ADC's 2 pF sampling capacitor, a beta-multiplier bias
 feeds every block, and a small sequencer gives a defined power-down and wake-up.
 
-The whole receive path is built on transistors and meets every locked row at every corner and
-temperature, in the ten mismatch samples, with the preamplifier core (the OTA, the capacitor bank
-and the reset switch) drawn in Magic, signed off in `signoff/preamp_core.toml` and simulated from
+The whole receive path is built on transistors and meets every locked row that a transistor bench
+judges, at every corner and temperature and in the ten mismatch samples (the noise stretch and
+the project's OTA-gain stretch are missed), with the preamplifier core (the OTA, the capacitor
+bank and the reset switch) drawn in Magic, signed off in `signoff/preamp_core.toml` and simulated from
 its extraction in every bench of `signoff/areta.toml`. The model, the sequencer's own checks and
 flow, the make targets for the gain matrix, two planted faults and the datasheet are not done yet,
 and the whole CI takes about 75 minutes against the 30 it should; `signoff/pending` lists them.

@@ -29,3 +29,22 @@ because Magic extracts a deep n-well as capacitance only. The T/R switch and the
 kit's diodes at their real areas, because the switch's junction figure must see its well diode
 conduct. After the change, 25 runs of the four testbenches at every corner converged with the
 default options and with gmin=1e-15.
+
+## The T/R switch's and the buffer's wells
+
+Keeping the kit's diodes in the T/R switch (p-well to deep n-well, 3200 um2, and deep n-well to
+substrate, 4500 um2, both on vdd5) and the buffer (800 um2 and 1300 um2 on vdd) had the same cost
+in the whole-circuit transients. With the drawn core in, the clean-clone CI on 920fc01 stopped in
+mismatch sample 3 of the system bench at 0.274 us on "Timestep too small; trouble with node
+vdd5#branch", after gmin and abstol had been changed for the same message (see the note on gmin in
+the sequencer's transients). The same deck with the four diodes replaced by their junction
+capacitance ran the first 0.6 us in 3365 points at 3.3 Newton iterations a point, where the
+earlier decks took 7.5 iterations a point over the first 0.4 us.
+
+The four wells are now capacitors at the kit diode's AC value at their bias at tt (1 MHz):
+0.62 pF from s to vdd5 and 0.25 pF from vss to vdd5 in the switch, 0.23 pF from out to vdd and
+0.14 pF from vss to vdd in the buffer (0.75, 0.30, 0.28 and 0.17 pF at ss, 0.49, 0.21, 0.18 and
+0.11 pF at ff). None of these junctions is forward biased in any bench: the system bench prints
+the p-well to deep n-well voltage of the switch (pwell_dnw_forward_v, -4.6 V at tt) and the deep
+n-well to substrate voltage (-5 V) from the node voltages, and junction_forward_v would show a
+forward bias there, but a capacitor cannot show the current it would then carry.
