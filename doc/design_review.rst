@@ -127,8 +127,8 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
        with a 23 mS pair. The bias core is no longer among the largest contributions. On the
        extracted core the noise is 8.49 to 11.28 uVrms over the corners at 0 and 85 C, and
        9.51 uVrms at tt and 27 C against the 8 uVrms stretch, which is listed.
-     - ``noise`` bench at every corner, 0 and 85 C (row noise), in the whole ``signoff run`` on
-       a6f84e4; the stretch is printed at tt.
+     - ``noise`` bench at every corner, 0 and 85 C (row noise), in the clean-clone CI run on
+       cb36b6b; the stretch is printed at tt.
    * - L2
      - A gain code changed while listening switches a charged spare capacitor onto the summing
        node, and the output is lost for about a millisecond.
@@ -166,10 +166,11 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
        ``ota_gain`` bench (823 s to 16 s a run), and the power-down run with the clock stopped lets
        the step grow. The drawn cells are simulated from an extraction with their fingers merged,
        not one device per finger.
-     - The whole ``signoff run signoff/areta.toml`` on a6f84e4 took 74 minutes in its spec
-       check; its thirteen whole-circuit runs took 1637 to 2317 s each. A larger cap with sharper
-       clock edges and ngspice's device bypass were tried and not kept (see the note on the
-       whole-circuit time step). Not met: listed as system_runtime, with its three attempts.
+     - The clean-clone CI run on cb36b6b took 40 minutes 46 seconds; its slowest run is a
+       whole-circuit mismatch sample (1222 s). With the switch's and the buffer's kit diodes made
+       capacitors, the whole-circuit runs went from 1637 to 2317 s to 1075 to 1222 s each. A
+       larger cap with sharper clock edges and ngspice's device bypass were tried and not kept
+       (see the note on the whole-circuit time step). Not met: listed as system_runtime.
    * - L8
      - No schematic carries wire loads, and the OTA's and the bias's well diodes are given in m2,
        so those wells have no capacitance.
@@ -193,10 +194,9 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
        reset switch steps the output by about 10 mV.
      - low
      - Longer mirror, cascodes at their replica's density and C_S at 42 units. On the extracted
-       core the OTA's gain is 62.9 to 66.2 dB and the gain errors are -0.11 to +0.24 dB, at least
-       0.26 dB inside their limits at every corner, 0 and 85 C. The reset step is 1.1 to 4.2 mV
-       at the corners and up to 5.5 mV in one mismatch sample (listed as reset_injection; see
-       the note on the reset step).
+       core the OTA's gain is 62.9 to 66.2 dB and the gain errors are -0.12 to +0.24 dB, at least
+       0.26 dB inside their limits at every corner, 0 and 85 C. The reset step is 1.7 to 3.6 mV
+       at the corners and in the ten mismatch samples (clean-clone CI run on cb36b6b).
      - ``gain`` bench at every corner, 0 and 85 C, with ``ota_dc_gain_db``; ``system`` bench's
        ``reset_step_mv``.
    * - L11
@@ -223,9 +223,9 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
        the ten samples (see the note on vcm as an AC ground).
        Junction areas and wire loads on the sequencer's cells did not change sample 6's Newton
        failures (13.3 iterations a point over its first 1.5 us with and without them). With the
-       wider bias core, sample 6 takes 4.1 iterations a point and 1972 s, and the ten samples take
-       1871 to 2317 s (median 2158 s) in the whole run on a6f84e4, VCM 0.854 to 0.881 V and
-       supply 4.40 to 4.90 mA.
+       wider bias core and the kit's well diodes out, the ten samples take 1075 to 1222 s at
+       about 3.3 iterations a point in the clean-clone CI run on cb36b6b, with VCM 0.856 to
+       0.871 V and supply 4.44 to 4.71 mA.
      - The ten ``system`` samples print ``vcm_v`` and ``supply_ma``; project rows
        gain_32db_mismatch and output_dc_mismatch in the same samples.
 

@@ -13,7 +13,7 @@ the project's OTA-gain stretch are missed), with the preamplifier core (the OTA,
 bank and the reset switch) drawn in Magic, signed off in `signoff/preamp_core.toml` and simulated from
 its extraction in every bench of `signoff/areta.toml`. The model, the sequencer's own checks and
 flow, the make targets for the gain matrix, two planted faults and the datasheet are not done yet,
-and the whole CI takes about 75 minutes against the 30 it should; `signoff/pending` lists them.
+and the whole CI takes 41 minutes against the 30 it should; `signoff/pending` lists them.
 
 ```
           VDD5                                          VDD (1.8 V)
@@ -33,42 +33,47 @@ and the whole CI takes about 75 minutes against the 30 it should; `signoff/pendi
 
 Figures on the extracted core (OTA, capacitor bank, reset switch from `make pex`) with the other
 blocks as schematics carrying estimated wire loads, and the sequencer as the kit's cells on
-transistors. They come from the whole `signoff run signoff/areta.toml` on commit a6f84e4
-(23 December), except the slow_cold runs of the system, early-transmit and power-down benches,
-which stopped there with a simulator error and come from `signoff sim signoff/areta.toml BENCH
---corner slow_cold --samples 0` with those decks' gmin and abstol changed (see the note on gmin
-in the sequencer's transients). signoff labels every figure of `signoff/areta.toml` "on the
-schematic" although its run folders hold the extracted cells (listed as extracted_label). No figure
-is from the model.
+transistors. They come from the clean-clone run of `.ci/run` on commit cb36b6b (23 December),
+which ends SIGNOFF OPEN for `signoff/areta.toml` with only the listed rows open, and SIGNOFF PASS
+for `signoff/preamp_core.toml`. signoff labels every figure of `signoff/areta.toml` "on the
+schematic" although its run folders hold the extracted cells (listed as extracted_label). No
+figure is from the model.
 
 | row | limit | tt (27 C, or 0 C / 85 C) | over the corners, 0 C and 85 C | bench |
 |---|---|---|---|---|
-| function_typical, function_corners (echo gain, 32 dB code) | 30.5 to 33.0 dB | 31.86 dB | 31.68 (slow_cold) to 32.00 dB (fast_hot) | system |
-| gain error, 20 / 26 / 32 dB codes | within 0.5 dB | +0.24 / +0.18 / +0.05 dB (0 C), +0.23 / +0.16 / +0.03 dB (85 C) | -0.11 dB (32 dB, slow_cold, 85 C) to +0.24 dB (20 dB, fast_hot, 0 C) | gain |
-| gain error at 32 dB, ten mismatch samples (project row) | within 0.5 dB | +0.024 to +0.069 dB | | gain |
+| function_typical, function_corners (echo gain, 32 dB code) | 30.5 to 33.0 dB | 31.87 dB | 31.67 (slow_cold) to 32.01 dB (fast_hot) | system |
+| gain error, 20 / 26 / 32 dB codes | within 0.5 dB | +0.23 / +0.17 / +0.05 dB (0 C), +0.22 / +0.15 / +0.02 dB (85 C) | -0.12 dB (32 dB, slow_cold, 85 C) to +0.24 dB (20 dB, fast_hot, 0 C) | gain |
+| gain error at 32 dB, ten mismatch samples (project row) | within 0.5 dB | +0.005 to +0.060 dB | | gain |
 | OTA open-loop DC gain (stretch, budget 66 dB) | at least 66 dB | 66.0 / 64.7 dB | 62.9 dB (slow_cold, 85 C) to 66.2 dB | ota_gain |
-| -3 dB bandwidth at 32 dB | at least 20 MHz | 50.4 / 49.3 MHz | 39.0 MHz (slow_cold, 85 C) to 65.2 MHz | bandwidth |
+| -3 dB bandwidth at 32 dB | at least 20 MHz | 50.4 / 49.2 MHz | 38.7 MHz (slow_cold, 85 C) to 65.6 MHz | bandwidth |
 | input noise, 0.5 to 15 MHz, 32 dB | at most 15 uVrms | 9.01 / 10.60 uVrms | 8.49 to 11.28 uVrms (slow_cold, 85 C) | noise |
 | input noise at tt (stretch) | at most 8 uVrms | 9.51 uVrms, missed | | noise |
-| wake-up, PD release to OUT within 5 mV | at most 2 us | 0.225 us | 0.200 to 0.275 us (slow_cold) | system |
+| wake-up, PD release to OUT within 5 mV | at most 2 us (stretch 1 us) | 0.225 us | 0.275 us (slow_cold), 0.75 us (fast_hot) | system |
 | recovery, closing to OUT within 20 mV | at most 1.5 us | 0.035 us | 0.010 to 0.159 us (slow_cold); 0.035 us in each mismatch sample | system |
 | highest switch junction forward voltage | at most 0.3 V | 0.200 V (Ma drain) | 0.177 to 0.228 V (fast_hot) | system |
-| power-down current, clock running | at most 5 uA | -0.004 uA (the clock source supplies the difference); 0.001 uA with the clock stopped | 0.114 uA (fast_hot) | powerdown |
+| power-down current, clock running | at most 5 uA | -0.003 uA (the clock source supplies the difference); 0.002 uA with the clock stopped | 0.114 uA (fast_hot) | powerdown |
 | active power, both supplies | at most 12 mW | 8.34 mW | | system |
-| phase margin, 20 dB code | at least 55 deg | 75.6 / 75.5 deg | 73.2 deg (fast_hot, 85 C) to 76.0 deg | loop |
-| phase margin in reset, 32 dB code | at least 45 deg | 81.2 / 82.1 deg | 74.6 deg (slow_cold, 0 C) to 82.1 deg | loop |
-| buffer loop phase margin into 2 pF | at least 45 deg | 60.5 / 60.9 deg | 57.8 deg (fast_hot, 0 C) to 63.5 deg | buffer_loop |
+| phase margin, 20 dB code | at least 55 deg | 75.6 / 75.5 deg | 73.1 deg (fast_hot, 85 C) to 76.1 deg | loop |
+| phase margin in reset, 32 dB code | at least 45 deg | 81.2 / 82.1 deg | 74.7 deg (slow_cold, 0 C) to 82.1 deg | loop |
+| buffer loop phase margin into 2 pF | at least 45 deg | 60.0 / 60.6 deg | 56.7 deg (fast_hot, 0 C) to 63.6 deg | buffer_loop |
 | beta multiplier start-up | at most 1 us | 0.029 us | 0.023 to 0.038 us (slow_cold) | startup |
-| vcm against its final value when fast falls (project row) | within 5 mV | -0.20 mV | -0.55 mV (slow_cold) | system |
+| vcm against its final value when fast falls (project row) | within 5 mV | -0.21 mV | -0.55 mV (slow_cold) | system |
 | state durations against the RTL (project row) | no difference | 0 | 0 | system |
-| TX_EN during BIAS: vcm, READY, state durations (project rows) | within 5 mV, READY, no difference | -0.22 mV, READY, 0 | met at every corner | early_transmit |
-| spread of the listening DC level at the ADC, ten samples (project row) | sigma at most 10 mV | 6.86 mV (357 to 378 mV) | | system |
+| TX_EN during BIAS: vcm, READY, state durations (project rows) | within 5 mV, READY, no difference | met | met at every corner | early_transmit |
+| spread of the listening DC level at the ADC, ten samples (project row) | sigma at most 10 mV | 5.38 mV (354 to 371 mV) | | system |
 
-The ten mismatch samples print VCM 0.854 to 0.881 V and supply current 4.40 to 4.90 mA. The
-reset's release steps the output by 1.1 to 4.2 mV at the corners and by up to 5.5 mV in one sample,
-against the 5 mV of the plan's budget (no row; listed). The crossings of the ranges (ff at 1.62 V
-and 85 C, ss and ff with the passives the other way) meet every row on each block's shortest
-bench; their note has the figures.
+At fast_hot the output settles within 0.3 us of PD release, jumps by about 4 mV on the ADC's
+sample as the reset releases (1.7 mV by 150 to 350 ns later, the printed reset_step_mv) and is
+back within 5 mV of its settled value at 0.75 us, read from that run's waveform. The ten
+mismatch samples print VCM 0.856 to 0.871 V and supply current 4.44 to 4.71 mA. The reset's
+release steps the output by 1.7 to 3.6 mV (reset_step_mv) at the corners and in the samples,
+within the 5 mV of the plan's budget. The crossings of the ranges (ff at 1.62 V and 85 C, ss and ff with the
+passives the other way) meet every row on each block's shortest bench; their note has the
+figures.
+
+The same clean-clone run took 40 minutes 46 seconds on the 8 cores, against the 30 it should
+take. Its slowest single run is mismatch sample 1 of the whole-circuit bench (1222 s); the
+thirteen whole-circuit runs take 1075 to 1222 s each.
 
 ## Use
 
@@ -199,7 +204,9 @@ Both configurations set ngspice's gmin to 1e-15 S, because the default 1e-12 S a
 junction moves inn, which only the pseudo-resistor holds. The three benches that run the sequencer
 (system, early_transmit, powerdown) set it back to 1e-12 S with abstol at 100 pA in their control
 section, because at 1e-15 they stopped at slow_cold (see the note on gmin in the sequencer's
-transients).
+transients). Every well junction (the OTA's, the bias's, the T/R switch's and the buffer's) is
+simulated as its capacitance at bias, because the kit's well diodes stop ngspice's transients
+(see the note on the well diode); the system bench reads their forward voltage from the nodes.
 
 ngspice has no periodic noise analysis, so the noise figure comes from `.noise` with the circuit
 held in its listening state. The kit's model gives a fully-on nfet_g5v0d10v5 negative thermal

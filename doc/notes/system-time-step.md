@@ -213,3 +213,19 @@ None of these brings the whole CI near 30 minutes: the thirteen whole-circuit ru
 27000 s of one core under the eight-way load. The sequencer's clocked netlist sets the step from
 the first clock edge to the last, so the way that is left is in the sequencer (stopping its clock
 while it listens, the next issue's work on the clock gate) or in fewer clock periods per run.
+
+## The kit's well diodes
+
+The largest saving of the round came from outside the time step. The T/R switch's and the
+buffer's wells were the kit's diodes, which stopped one mismatch sample on the 5 V supply's
+current and cost Newton iterations in every run (see the note on the well diode). With the four
+wells as their junction capacitance, the clean-clone run of `.ci/run` on cb36b6b took 40 minutes
+46 seconds, against 76 minutes for the CI of the submission before, with the same 0.2 ns cap:
+
+| run | whole-circuit runs | iterations a point | spec check |
+|---|---|---|---|
+| whole `signoff run` on a6f84e4 (kit diodes) | 1637 to 2317 s | 4.1 to 4.7 | 4432 s |
+| clean-clone CI on cb36b6b (capacitors) | 1075 to 1222 s | 3.3 to 3.4 | 2343 s |
+
+The slowest single run is mismatch sample 1 (1222 s), and no sample is more than 1.06 times the
+samples' median (1159 s). The whole CI is still 11 minutes over its 30.
