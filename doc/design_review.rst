@@ -290,5 +290,6 @@ carried estimates: their extracted figures are given for the record.
 
 The folding nodes carry twenty times their estimate, because the 900 um current sources and the
 cascodes are spread across the cell's width; the OTA's phase margin at 20 dB on the drawn core
-(73.2 to 76.0 degrees in ``signoff run signoff/preamp_core.toml``) still leaves the limit far.
+(73.1 to 76.1 degrees in ``signoff run signoff/preamp_core.toml``, clean-clone CI run on
+cb36b6b) still leaves the limit far.
 

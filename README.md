@@ -142,9 +142,9 @@ three cells their layouts too, so its benches run on the extracted core.
 device per schematic device (`scripts/pex_netlist.py`), into `build/pex/CELL.spice`. Both
 configurations simulate these netlists.
 
-The extracted core gives the 20 dB loop of `core_loop` 73.2 to 76.0 degrees of phase margin over
+The extracted core gives the 20 dB loop of `core_loop` 73.1 to 76.1 degrees of phase margin over
 the corners at 0 C and 85 C, with the OTA output at 0.846 to 0.930 V (`signoff run
-signoff/preamp_core.toml`, SIGNOFF PASS). Every figure in the results above is from the extracted
+signoff/preamp_core.toml`, SIGNOFF PASS, in the clean-clone CI run on cb36b6b). Every figure in the results above is from the extracted
 core. The design review's table compares the extracted wiring of the OTA with the wire loads its
 schematic carried before it was drawn.
 
