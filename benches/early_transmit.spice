@@ -49,8 +49,8 @@ set num_threads=1
 option interp
 set wr_singlescale
 set wr_vecnames
-* gmin back at its default and abstol at 100 pA for this transient, as in the system bench
-* (see the note on gmin in the sequencer's transients).
+* gmin back at its default and abstol at 100 pA, kept as in the system bench (see the note on gmin
+* in the sequencer's transients).
 option gmin=1e-12 abstol=1e-10
 run
 rusage traniter tranpoints rejected time

@@ -29,10 +29,10 @@ xadc out clk clkb vdd 0 adc_sampler
 
 .control
 set num_threads=1
-* gmin back at its default and abstol at 100 pA, as in the system bench: at 1e-15 S the run with the
-* clock stopped failed at slow_cold (see the note on gmin in the sequencer's transients). 1e-12 S
-* across every junction adds at most a few nA to the supply current (about 1500 junctions, 1.8 V at
-* most), and the 100 pA tolerance is a residual at the supply nodes far below the 5 uA limit.
+* gmin back at its default and abstol at 100 pA, kept as in the system bench (see the note on gmin
+* in the sequencer's transients). 1e-12 S across every junction adds at most a few nA to the
+* supply current (about 1500 junctions, 1.8 V at most), and the 100 pA tolerance is a residual at
+* the supply nodes far below the 5 uA limit.
 option gmin=1e-12 abstol=1e-10
 tran 0.5n 2u 0 0.2n
 rusage traniter tranpoints rejected time

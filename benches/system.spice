@@ -49,12 +49,11 @@ set num_threads=1
 option interp
 set wr_singlescale
 set wr_vecnames
-* The sign-off's gmin of 1e-15 S (set for the operating point of inn in the small-signal benches)
-* stopped Newton here at slow_cold, in BIAS at 0.32 us; with the default 1e-12 S a run at tt still
-* stopped just after a clock edge at 0.275 us on the convergence of the vdd5 branch current, which
-* is picoamperes there, until abstol was raised to 100 pA. A few pA of leakage into inn moves the
-* output through C_F by under 0.1 mV over this run (see the note on gmin in the sequencer's
-* transients).
+* gmin back at its default and abstol at 100 pA. They were set after runs stopped at slow_cold
+* and tt on the vdd5 branch current; the cause turned out to be the kit's well diodes, since made
+* capacitors, and the options stay because the signed figures were made with them (see the note on
+* gmin in the sequencer's transients). A few pA of leakage into inn moves the output through C_F
+* by under 0.1 mV over this run.
 option gmin=1e-12 abstol=1e-10
 run
 rusage traniter tranpoints rejected time
