@@ -7,21 +7,24 @@ module sequencer #(
     parameter int RETURN_CYCLES  = 24,
     parameter int RELEASE_CYCLES = 8
 ) (
-    input  logic clk,
-    input  logic pd,
-    input  logic tx_en,
-    output logic bias_en,
-    output logic fast,
-    output logic sw_on,
-    output logic rtz,
-    output logic clamp,
-    output logic rst,
-    output logic ready
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       tx_en,
+    input  logic [1:0] g_in,
+    output logic       bias_en,
+    output logic       fast,
+    output logic       sw_on,
+    output logic       rtz,
+    output logic       clamp,
+    output logic       rst,
+    output logic       ready,
+    output logic [1:0] g
 );
 
     // STATE ENCODING
     // Each code is {after_transmit, bias_en, sw_on, rtz, clamp, rst}, so the switch,
-    // clamp and reset controls come straight from flip-flops and cannot glitch.
+    // clamp and reset controls come from flip-flops. TRANSMIT is the only code with
+    // sw_on low.
     typedef enum logic [5:0] {
         OFF      = 6'b0_0_1_1_1_1,
         BIAS     = 6'b0_1_1_1_1_1,
@@ -36,25 +39,74 @@ module sequencer #(
     state_t state, next_state;
     logic [4:0] count;
     logic count_done;
-
-    // CLOCK GATE AND RESET
-    // PD is masked while TX_EN is high so that a power-down request waits for the
-    // end of the burst. The clock is gated by one AND gate, so in power-down the
-    // running clock reaches one gate input only.
-    logic run;
+    logic in_transmit;
     logic gated_clk;
+
+    assign in_transmit = state == TRANSMIT;
+
+    // WAKE SYNCHRONISER
+    // PD resets every flip-flop through wake at once; only its release waits for the
+    // free-running clock.
     logic [1:0] wake_sync;
     logic wake;
 
-    assign run       = ~pd | tx_en;
-    assign gated_clk = clk & run;
-
-    // The first stage samples run rather than a constant 1 to save a tie cell.
-    always_ff @(posedge gated_clk or negedge run)
-        if (!run) wake_sync <= 2'b00;
-        else      wake_sync <= {wake_sync[0], run};
+    always_ff @(posedge clk or posedge pd)
+        if (pd) wake_sync <= 2'b00;
+        else    wake_sync <= {wake_sync[0], 1'b1};
 
     assign wake = wake_sync[1];
+
+    // TRANSMIT REQUEST
+    // TX_EN sets the request at once, with or without a clock, and the request holds
+    // the switch in its transmit setting until the state machine has taken it. Asleep,
+    // nothing takes it, so it clears when TX_EN falls.
+    logic request;
+    logic request_n;
+    logic request_next;
+
+    assign request_next = request & ~in_transmit;
+
+    sky130_fd_sc_hd__dfbbp_1 request_flop (
+        .CLK    (gated_clk),
+        .D      (request_next),
+        .SET_B  (~tx_en),
+        .RESET_B(wake | tx_en),
+        .Q      (request),
+        .Q_N    (request_n)
+    );
+
+    // REQUEST AND TX_EN SYNCHRONISERS
+    // The request enters the state machine; TX_EN's level ends TRANSMIT. The request's
+    // stages are cleared in TRANSMIT so that a taken request is not seen twice.
+    logic [1:0] request_sync;
+    logic [1:0] tx_en_sync;
+    logic go;
+    logic tx_held;
+
+    always_ff @(posedge clk or negedge wake)
+        if (!wake)            request_sync <= 2'b00;
+        else if (in_transmit) request_sync <= 2'b00;
+        else                  request_sync <= {request_sync[0], request};
+
+    always_ff @(posedge clk or negedge wake)
+        if (!wake) tx_en_sync <= 2'b00;
+        else       tx_en_sync <= {tx_en_sync[0], tx_en};
+
+    assign go      = request_sync[1];
+    assign tx_held = tx_en_sync[1];
+
+    // CLOCK GATE
+    // The kit's gating cell latches its enable while the clock is low, so no runt edge
+    // forms. The enable comes from flip-flops only; the clock stops while listening.
+    logic clock_enable;
+
+    assign clock_enable = wake & (state != LISTEN | go);
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (clk),
+        .GATE(clock_enable),
+        .GCLK(gated_clk)
+    );
 
     // STATE REGISTER
     always_ff @(posedge gated_clk or negedge wake)
@@ -73,37 +125,43 @@ module sequencer #(
         endcase
 
     always_ff @(posedge gated_clk or negedge wake)
-        if (!wake)                    count <= '0;
-        else if (count_done || tx_en) count <= '0;
-        else                          count <= count + 5'd1;
+        if (!wake)                 count <= '0;
+        else if (count_done || go) count <= '0;
+        else                       count <= count + 5'd1;
 
     // NEXT STATE
-    // OFF is the only code with bias_en low. It ignores TX_EN and only waits for the
-    // synchronised wake.
     always_comb begin
         next_state = state;
-        if (!bias_en)
-            next_state = BIAS;
-        else if (tx_en)
+        if (go && !in_transmit)
             next_state = TRANSMIT;
         else
             case (state)
+                OFF:      next_state = BIAS;
                 BIAS:     if (count_done) next_state = SETTLE;
                 SETTLE:   if (count_done) next_state = UNCLAMP;
                 UNCLAMP:  if (count_done) next_state = LISTEN;
-                TRANSMIT: next_state = RETURN;
+                LISTEN:   next_state = LISTEN;
+                TRANSMIT: if (!tx_held) next_state = RETURN;
                 RETURN:   if (count_done) next_state = RELEASE;
                 RELEASE:  if (count_done) next_state = UNCLAMP;
-                LISTEN:   next_state = LISTEN;
                 default:  next_state = OFF;
             endcase
     end
 
+    // GAIN CODE
+    // Loaded only while fast is high, so it reaches the capacitor bank with the reset
+    // held and at least nine cycles before the reset opens.
+    always_ff @(posedge gated_clk or negedge wake)
+        if (!wake)                    g <= 2'b00;
+        else if (state[4] & state[2]) g <= g_in;
+
     // OUTPUTS
-    // fast is decoded and may glitch for a gate delay when PD forces OFF, which the
-    // bias tolerates.
-    assign {bias_en, sw_on, rtz, clamp, rst} = state[4:0];
-    assign fast  = bias_en & rtz;
-    assign ready = ~rst;
+    assign bias_en = state[4];
+    assign sw_on   = state[3] & request_n;
+    assign rtz     = state[2] | request;
+    assign clamp   = state[1] | request;
+    assign rst     = state[0] | request;
+    assign fast    = bias_en & rtz;
+    assign ready   = ~rst;
 
 endmodule
