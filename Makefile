@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean
+.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean matrix variants plots
 
 all: netlists sequencer layout pex
 
@@ -75,6 +75,40 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: all pytest signoff
+
+# RECORDED SWEEPS
+# Too long for CI. Every run, its command and its output go to a file under doc/records/, failed
+# runs too, and the target fails if any run failed.
+SWEEPS := signoff sim sweeps/sweeps.toml
+RECORD := $(PYTHON) scripts/record.py
+SWEEP_CORES ?= 2
+
+matrix: all
+	@mkdir -p doc/records
+	@printf '# Gain and bandwidth matrix\n\nWritten by `make matrix` through scripts/record.py, do not edit. Small-signal gain at 5 MHz and the upper -3 dB bandwidth at each code (0 for 32 dB, 1 for 26 dB, 2 for 22.5 dB, 3 for 20 dB), source in series with 2.5 nF, through the switch, into 2 pF, extracted core.\n\n' > doc/records/matrix.md
+	@status=0; for corner in tt slow_cold fast_hot; do \
+	    $(RECORD) doc/records/matrix.md -- $(SWEEPS) matrix --corner $$corner --samples 0 -j $(SWEEP_CORES) \
+	        --at code=0,1,2,3 --at temp=0,85 || status=1; \
+	done; exit $$status
+
+variants: all
+	@mkdir -p doc/records
+	@printf '# Whole-circuit variants\n\nWritten by `make variants` through scripts/record.py, do not edit. TX_EN in SETTLE at tt; PD raised 5 ns before and 5 ns after TX_EN falls at slow_cold; TX_EN falling 0.1 ns before, at and 0.1 ns after a rising clock edge at slow_cold.\n\n' > doc/records/variants.md
+	@status=0; \
+	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner tt --samples 0 --at tx_start=5.625e-7 || status=1; \
+	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner slow_cold --samples 0 -j $(SWEEP_CORES) \
+	    --at pd_rise=2.3575e-6,2.3675e-6 || status=1; \
+	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner slow_cold --samples 0 -j $(SWEEP_CORES) \
+	    --at tx_start=1.6259e-6,1.626e-6,1.6261e-6 || status=1; \
+	exit $$status
+
+# DATASHEET PLOTS
+# from runs at tt; the whole-circuit run takes about a quarter of an hour
+plots: all
+	$(SWEEPS) matrix --corner tt --samples 0 -j $(SWEEP_CORES) --at code=0,1,2,3 --out build/plots/matrix
+	signoff sim signoff/areta.toml noise --corner tt --samples 0 --out build/plots/noise
+	signoff sim signoff/areta.toml system --corner tt --samples 0 --out build/plots/system
+	$(PYTHON) scripts/datasheet_plots.py build/plots doc
 
 clean:
 	rm -rf build

@@ -43,6 +43,10 @@ op
 let switch_ohm = v(probe_tx) / 1m
 echo "switch_ohm = $&switch_ohm"
 noise v(out) vsig dec 40 0.5meg 15meg 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
 setplot noise2
 print all > noise_totals.txt
 .endc

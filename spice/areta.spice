@@ -10,8 +10,8 @@ xbuf ota_out out nbias pd vdd vss fb fb fvf_buffer
 
 * MACRO
 .subckt areta tx out clk pd tx_en g1 g0 ready vdd vdd5 vss
-xseq clk pd tx_en bias_en fast sw_on rtz clamp rst ready vdd vss sequencer
+xseq clk pd tx_en g0 g1 bias_en fast sw_on rtz clamp rst ready gl0 gl1 vdd vss sequencer
 xls_sw sw_on sw_g vdd vdd5 vss level_shifter
 xls_rtz rtz rtz_g vdd vdd5 vss level_shifter
-xrx tx out sw_g rtz_g clamp rst bias_en fast g0 g1 vdd vdd5 vss receive_path
+xrx tx out sw_g rtz_g clamp rst bias_en fast gl0 gl1 vdd vdd5 vss receive_path
 .ends areta

@@ -1,0 +1,70 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import datasheet_table as dt  # noqa: E402
+
+LIMITS = """
+kind = "models"
+[[spec]]
+name = "gain_32db"
+figure = "gain.error_32db"
+min = -0.5
+max = 0.5
+unit = "dB"
+"""
+
+CONFIG = """
+include = "{limits}"
+[[spec]]
+name = "model_gain"
+figure = "model.error_32db"
+max = 0.5
+unit = "dB"
+samples = 10
+"""
+
+VALUES = """row,where,value,unit,netlist
+gain_32db,tt temp=0,-0.12,dB,schematic
+gain_32db,tt temp=85,0.2,dB,schematic
+gain_32db,fast_hot temp=0,0.05,dB,schematic
+model_gain,tt sample=1,0.3,dB,schematic
+"""
+
+
+def files(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    config = tmp_path / "config.toml"
+    config.write_text(CONFIG.format(limits=limits))
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES)
+    datasheet = tmp_path / "datasheet.md"
+    datasheet.write_text(f"# Sheet\n\n{dt.START}\nPLACEHOLDER\n{dt.END}\n\nafter\n")
+    return config, values, datasheet
+
+
+def test_known_table(tmp_path):
+    config, values, datasheet = files(tmp_path)
+    assert dt.main([str(values), "--config", str(config), "--run", "run X", "--datasheet", str(datasheet)]) == 0
+    text = datasheet.read_text()
+    assert "PLACEHOLDER" not in text and text.endswith("after\n")
+    assert "| gain_32db | min -0.5, max 0.5 | dB | -0.12 to 0.2 | not run | 0.05 | transistors, extracted core |" in text
+    assert "| model_gain | max 0.5 | dB | 0.3 (10 samples) | not run | not run | model, parameters from block runs |" in text
+    # included rows come first
+    assert text.index("| gain_32db") < text.index("| model_gain")
+
+
+def test_garbled_values(tmp_path):
+    config, values, datasheet = files(tmp_path)
+    values.write_text("row,where,value\ngain_32db,tt,abc\n")
+    assert dt.main([str(values), "--config", str(config), "--run", "x", "--datasheet", str(datasheet)]) == 2
+    assert dt.main([str(tmp_path / "none.csv"), "--config", str(config), "--run", "x", "--datasheet", str(datasheet)]) == 2
+
+
+def test_datasheet_without_section(tmp_path):
+    config, values, datasheet = files(tmp_path)
+    datasheet.write_text("# Sheet\n")
+    assert dt.main([str(values), "--config", str(config), "--run", "x", "--datasheet", str(datasheet)]) == 2

@@ -112,7 +112,7 @@ every net (see the note on the sequencer's netlist loads).
 | bias | cells/beta_bias.sch | bias_en fast nbias pbias ncas pcas vcm vdd vss |
 | preamplifier | spice/preamp.spice | rx out g0 g1 rst pd nbias pbias ncas pcas vcm vdd vss |
 | receive path, macro | spice/areta.spice | tx out clk pd tx_en g1 g0 ready vdd vdd5 vss |
-| sequencer | rtl/sequencer.sv | clk pd tx_en bias_en fast sw_on rtz clamp rst ready |
+| sequencer | rtl/sequencer.sv | clk pd tx_en g_in[1:0] bias_en fast sw_on rtz clamp rst ready g[1:0] |
 
 The buffer's `fb_drive` and `fb_gate` close its local loop. The level above joins them, and the
 `buffer_loop` bench breaks the loop there with its probe.
@@ -168,10 +168,23 @@ Counts are cycles of the 40 MHz clock and are parameters of the RTL.
 | RETURN | 1 | 1 | 1 | 1 | 1 | 1 | 0 | after 24 cycles |
 | RELEASE | 1 | 0 | 1 | 0 | 1 | 1 | 0 | after 8 cycles, to UNCLAMP |
 
-TX_EN high moves every state but OFF to TRANSMIT at the next clock edge. fast is high in TRANSMIT
-and RETURN as well as in BIAS, so a transmit that cuts BIAS short still leaves vcm charged before
-RELEASE. PD, masked while TX_EN is high, gates the clock at its input and holds every flip-flop in
-reset; its release is synchronised by two flip-flops.
+TX_EN sets a transmit-request flip-flop (the kit's dfbbp) asynchronously. The request opens the pair
+and turns on rtz, the clamp and the reset at once, from every state and with or without a clock,
+and it is synchronised by two flip-flops before the state register, which moves every state to
+TRANSMIT. TRANSMIT clears the request and ends on TX_EN low, synchronised by two more flip-flops.
+Asleep, the request is cleared as TX_EN falls, so every awake request runs the whole of TRANSMIT,
+RETURN and RELEASE. fast is high in TRANSMIT and RETURN as well as in BIAS, so a transmit that cuts
+BIAS short still leaves vcm charged before RELEASE.
+
+PD resets every flip-flop at once through the wake synchroniser, whose release follows two edges
+of the free-running clock. Every other flip-flop is clocked through the kit's gating cell
+(sky130_fd_sc_hd__dlclkp), enabled from flip-flops while the sequencer is awake and not idle in
+LISTEN. The gain code G[1:0] is loaded into the sequencer's own register only while fast is high,
+so a code written while listening takes effect at the next transmit. PD must be high while the
+supplies ramp.
+
+The sequencer's self-checking bench and reset test run in Icarus (`sequencer` bench), and one
+script takes it through OpenROAD-flow-scripts for sky130hd (`flow` bench).
 
 ## Benches
 

@@ -1,0 +1,133 @@
+# ARETA echo receive macro
+
+ARETA receives the echoes of a single 10 MHz ultrasound element for an A-mode and Doppler chip in
+SKY130. The transducer node reaches a capacitive-feedback preamplifier through a 5 V T/R switch, and
+the preamplifier is held in reset with its input capacitor grounded whenever the switch is open or
+the transducer is being discharged, so its DC operating point survives every transmit. A
+flipped-voltage-follower buffer drives a 2 pF ADC sampling capacitor. A beta-multiplier bias and a
+small sequencer give a defined power-down, wake-up and recovery after each burst.
+
+```
+          VDD5                                          VDD (1.8 V)
+           |                                             |
+ TX o--+--[Ma]--S--[Mb]--+-- RX --||--+------------------+----------------+
+       |        |        |     |  C_S |  +--||--+        |                |
+     R_TX     [Mc]     R_RX  [Mk]     |  |  C_F |        |                |
+       |        |        |     |      |  +-[PR]-+        |                |
+      VSS      VSS      VSS   VSS     |  +-[RST]+        |                |
+                                      +-(-) OTA ---------+---- FVF ---- OUT o  (2 pF ADC)
+                   beta_bias: VCM ----+-(+)
+ level_shifter x2: sw_on -> Ma/Mb gates, rtz -> Mc gate        clamp (1.8 V) -> Mk gate
+ sequencer (CLK, PD, TX_EN, G[1:0]) -> bias_en fast sw_on rtz clamp rst READY, latched G -> C_F
+```
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| TX | analog in/out | 5 V | transducer node, shared with the pulser |
+| OUT | analog out | 1.8 V | to the ADC's 2 pF sampling capacitor, about 0.37 V at rest |
+| CLK | in | 1.8 V | 40 MHz clock |
+| PD | in | 1.8 V | power-down, active high, asynchronous |
+| TX_EN | in | 1.8 V | transmit enable, active high, asynchronous |
+| G[1:0] | in | 1.8 V | gain code, taken at the next transmit or wake-up |
+| READY | out | 1.8 V | high while the preamplifier listens |
+| VDD | supply | | 1.62 to 1.98 V |
+| VDD5 | supply | | 4.5 to 5.5 V, level shifters and switch wells |
+| VSS | ground | | |
+
+| G[1:0] | C_F | gain |
+|---|---|---|
+| 00 | C_u | 32 dB |
+| 01 | 2 C_u | 26 dB |
+| 10 | 3 C_u | 22.5 dB |
+| 11 | 4 C_u | 20 dB |
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| VDD | 1.62 to 1.98 V |
+| VDD5 | 4.5 to 5.5 V |
+| temperature | 0 to 85 C |
+| clock | 40 MHz |
+| transducer | Butterworth-Van Dyke, 2.5 nF static, series arm 8.5 ohm, 0.34 uH, 0.75 nF |
+| pulser | 0 to 5 V, 4 ohm, high impedance outside its burst |
+| ADC load | 2 pF sampling capacitor |
+
+## Operation
+
+Counts are cycles of the 40 MHz clock.
+
+| state | bias_en | fast | sw_on | rtz | clamp | rst | READY | leaves |
+|---|---|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 1 | 1 | 1 | 1 | 0 | on PD low, after two clock edges |
+| BIAS | 1 | 1 | 1 | 1 | 1 | 1 | 0 | after 12 cycles |
+| SETTLE | 1 | 0 | 1 | 0 | 1 | 1 | 0 | after 12 cycles |
+| UNCLAMP | 1 | 0 | 1 | 0 | 0 | 1 | 0 | after 1 cycle |
+| LISTEN | 1 | 0 | 1 | 0 | 0 | 0 | 1 | on a transmit request |
+| TRANSMIT | 1 | 1 | 0 | 1 | 1 | 1 | 0 | on TX_EN low |
+| RETURN | 1 | 1 | 1 | 1 | 1 | 1 | 0 | after 24 cycles |
+| RELEASE | 1 | 0 | 1 | 0 | 1 | 1 | 0 | after 8 cycles, to UNCLAMP |
+
+In OFF the pair is closed and Mc holds the transducer at ground, and nothing draws static current.
+After PD falls the bias starts in BIAS with its fast-settle bypass, the switch's return-to-zero
+device opens in SETTLE while the clamp still holds RX, and the reset releases one cycle after the
+clamp. READY then rises and the output is within 5 mV of its final value in under 1 us.
+
+TX_EN sets a transmit request at once, with or without a clock. The request opens the pair and
+turns on the return-to-zero device, the clamp and the reset within a few nanoseconds, from every
+state. Awake, the sequencer then enters TRANSMIT two to three cycles later. In power-down the
+request only holds the switch open and clears when TX_EN falls. Every request, however short, runs
+the whole of TRANSMIT, RETURN and RELEASE. The clock is gated while the sequencer listens.
+
+## Timing rules
+
+- PD must be high while the supplies ramp. The flip-flops are reset by PD, and with PD low they
+  may start in any state.
+- TX_EN must rise at least four clock cycles before the first transmit edge and fall with the
+  burst's last falling edge. The pair closes 50 to 75 ns after TX_EN falls.
+- PD, TX_EN and G[1:0] may change at any phase of CLK.
+- The gain code is taken while fast is high (BIAS, TRANSMIT and RETURN), so a new code takes
+  effect at the next transmit or wake-up, with no step at the output when it is written. It must be
+  stable from the end of the burst until RETURN ends for that transmit to use it.
+- PD may be raised at any time, also during a transmit. The macro goes to OFF at once, but the pair
+  stays open until TX_EN falls.
+
+## Performance
+
+Every row of the specification and of the project, at the three corners (tt at 1.8 V, 5.0 V and
+27 C; slow_cold with ss devices, high resistors and capacitors, 1.62 V, 4.5 V and 0 C; fast_hot
+with ff devices, low resistors and capacitors, 1.98 V, 5.5 V and 85 C), with 0 C and 85 C where the
+row asks for them. Where a corner shows a range, it spans the temperatures or the ten fixed-seed
+mismatch samples. The transistor figures are from the extracted preamplifier core (OTA,
+capacitor bank and reset switch) with the other blocks as schematics carrying estimated wire loads
+and the sequencer as the kit's cells. Noise is from `.noise`, with the T/R switch's channel noise
+estimated from its on-resistance, because the kit's model of the 5 V device gives no usable noise.
+
+<!-- rows: written by scripts/datasheet_table.py, do not edit -->
+<!-- end of rows -->
+
+The gain and bandwidth at every code, corner and temperature are in the records of `make
+matrix`. The whole-circuit variants (TX_EN in SETTLE, PD raised around TX_EN falling, and TX_EN's
+phase across a clock edge) are in the records of `make variants`.
+
+![gain against frequency at each code](gain.png)
+
+![input-referred noise density](noise_density.png)
+
+![wake-up and recovery at tt](transients.png)
+
+## Layout
+
+The OTA, the capacitor bank and the reset switch are drawn. The OTA's input pair is
+interdigitated in two rows with dummies in its own deep-n-well p-well, and the capacitor bank is
+an array of 250 fF MiM units with C_S and C_F in common centroid inside a ring of dummies.
+
+| cell | size |
+|---|---|
+| ota | 166.5 x 76.0 um |
+| cap_bank | 227.0 x 195.7 um |
+| reset_pr | 36.3 x 17.7 um |
+
+![drawn capacitor bank, OTA and reset switch](preamp_core.png)
