@@ -25,11 +25,11 @@ and net delays. The inputs and outputs have no clock relation outside the macro:
 
 | ports | constraint | reason |
 |---|---|---|
-| pd, tx_en, g_in | 5 ns max delay, no hold check | asynchronous; they reach synchronisers, asynchronous set and reset pins, or a register reloaded on every edge while fast is high |
+| pd, tx_en, g_in | 5 ns max delay, no hold check | asynchronous, and they reach only synchronisers, asynchronous set and reset pins, or a register reloaded on every edge while fast is high |
 | every output | 5 ns max delay from the clk pin, 50 fF load | the analog blocks count their phases in whole cycles |
 
 The check of the kit's clock gate (`dlclkp`) on its enable is timed like a flip-flop's setup and
-hold. `flow/slack.tcl` stops if that check is missing, if an endpoint is unconstrained or if OpenSTA
+hold. The scripts stop if that check is missing, if an endpoint is unconstrained or if OpenSTA
 warns about a name in the SDC.
 
 ## Results
