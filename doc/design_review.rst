@@ -108,7 +108,7 @@ First landing
 The first landing was read against its netlists and waveforms, with the noise testbench run at
 every corner, the sequencer's RTL and gate netlist in Icarus and OpenSTA, and whole-circuit cases
 that the testbenches did not hold. L1, L7 to L10 and L14 are answered by the corner and layout work;
-L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
+L2 to L6 and L11 to L13 are answered by the sequencer's repairs.
 
 .. list-table::
    :header-rows: 1
@@ -133,29 +133,43 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
      - A gain code changed while listening switches a charged spare capacitor onto the summing
        node, and the output is lost for about a millisecond.
      - high
-     - Listed: the sequencer latches G[1:0] and passes it on only while the reset is held.
-     - Listed: a whole-circuit run with the code changed while listening, then a transmit.
+     - The sequencer latches G[1:0] in its own register, loaded only while fast is high, and the
+       capacitor bank takes the code from there. A change while listening takes effect at the
+       next transmit; the datasheet says so.
+     - ``gain_change`` bench at every corner: project rows gain_change_step (no move above 5 mV
+       at the change) and gain_change_20db (20 dB within 0.5 dB after the next reset).
    * - L3
      - TX_EN raised in power-down opens the pair late with the clock running and never with it
        stopped.
      - high
-     - Listed: TX_EN puts the switch controls in their transmit setting without the clock.
-     - Listed: whole-circuit runs with TX_EN in power-down, clock running and stopped.
+     - TX_EN sets a request flip-flop asynchronously, which holds sw_on low and rtz, the clamp
+       and the reset high from every state, with or without a clock. The pair opens 3.1 ns after
+       TX_EN at tt.
+     - ``powerdown_transmit`` bench at every corner, one macro with the clock running and one
+       with it stopped: project rows on the pair's gate during the burst (under 1 V), every
+       junction (under 0.3 V) and the pair closed again after TX_EN.
    * - L4
      - TX_EN or PD at a clock edge can load a mixed state code.
      - high
-     - Listed: PD and TX_EN synchronised before the state register.
-     - Listed: the sequencer's own bench with PD and TX_EN at every phase.
+     - The request and TX_EN each pass two flip-flops before the state register; PD's release
+       passes two on the free-running clock.
+     - ``sequencer`` bench (locked row sequencer_bench): seeded random PD and TX_EN at every
+       phase, about 2800 changes within 0.1 ns of a clock edge, on the RTL and the gate netlist.
+       ``make variants`` runs TX_EN falling 0.1 ns before, at and after a clock edge at
+       slow_cold on transistors.
    * - L5
      - The plain AND clock gate fails its hold check and passes runt edges.
      - medium
-     - Listed: the kit's clock-gating cell.
-     - Listed: the flow's timing; ``powerdown`` with the clock running.
+     - sky130_fd_sc_hd__dlclkp, enabled from flip-flops; the clock also stops while listening.
+     - ``flow`` bench: the gating cell's enable is timed (setup slack 20.3 ns slow, hold 0.56 ns
+       fast) among the rows flow_setup_* and flow_hold_*; ``powerdown`` with the clock running.
    * - L6
      - With PD low during the supply ramp the flip-flops start anywhere, READY possibly high.
      - medium
-     - Listed: PD high during power-up, stated in the datasheet.
-     - Listed: the Icarus reset test, failing on any unknown output.
+     - PD high during power-up, stated in the datasheet. With PD low during the ramp the nine
+       outputs stay unknown in the gate netlist for 100 cycles, and one PD pulse defines them.
+     - ``sequencer`` bench's reset test on the gate netlist with the kit's power pins (locked
+       row sequencer_reset).
    * - L7
      - The whole CI takes 52 minutes against 30, and one mismatch sample of the whole-circuit bench
        28 minutes.
@@ -203,18 +217,23 @@ L2 to L6 and L11 to L13 belong to the sequencer's repairs and are listed.
      - With PD high and the clock stopped during the supply ramp, the flip-flops start in any code
        and the macro draws about 3 mA.
      - high
-     - Listed: PD forces OFF asynchronously on every flip-flop.
-     - Listed: reset test from an arbitrary start; ``powerdown`` with the clock stopped.
+     - PD resets the wake synchroniser, and wake resets every other flip-flop, so the register
+       is in OFF as soon as PD rises; the request clears when TX_EN falls while asleep.
+     - ``sequencer`` bench: arbitrary start codes with PD high and the clock stopped, and the
+       reset test; ``powerdown`` bench with the clock stopped.
    * - L12
      - A gain code written in UNCLAMP is loaded on the edge that opens the reset.
      - high
-     - Listed: the code is loaded only while fast is high.
-     - Listed: sequencer bench with G changed in every state.
+     - The code is loaded only on edges of BIAS, TRANSMIT and RETURN, the last one nine cycles
+       before the reset opens.
+     - ``sequencer`` bench with G changed in every state; ``gain_change`` bench.
    * - L13
      - A TX_EN pulse between two clock edges releases the switch without RETURN or RELEASE.
      - medium
-     - Listed: a transmit-request flip-flop set by TX_EN.
-     - Listed: sequencer bench with short TX_EN pulses in every state.
+     - The request flip-flop holds every pulse until TRANSMIT clears it, so every pulse runs
+       TRANSMIT, RETURN and RELEASE.
+     - ``sequencer`` bench with TX_EN pulses shorter than a cycle in every state, and its
+       planted fault (request stages kept through TRANSMIT).
    * - L14
      - Mismatch sample 6 runs hot (VCM 79 mV high, 40% more current) and takes 28 minutes through
        Newton failures; the flip-flops' internal nodes float.

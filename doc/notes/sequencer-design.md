@@ -1,11 +1,9 @@
 # Sequencer design
 
-The sequencer is a Moore machine on one gated clock. Its state register holds the
-switch, clamp, reset and bias controls themselves, so `sw_on`, `rtz`, `clamp`, `rst`
-and `bias_en` come straight from flip-flops and cannot glitch on a decode. A sixth
-state bit marks the states after a transmit, because RETURN and RELEASE drive the
-same outputs as BIAS and SETTLE. `ready` is the inverse of `rst`, and `fast` is
-`bias_en & rtz`.
+The sequencer is a Moore machine whose state register holds the switch, clamp, reset and bias
+controls themselves, so they come from flip-flops and cannot glitch on a decode. A sixth state bit
+marks the states after a transmit, because RETURN and RELEASE drive the same outputs as BIAS and
+SETTLE. TRANSMIT is the only code with `sw_on` low.
 
 | state | code {after_transmit, bias_en, sw_on, rtz, clamp, rst} | dwell |
 |---|---|---|
@@ -13,55 +11,64 @@ same outputs as BIAS and SETTLE. `ready` is the inverse of `rst`, and `fast` is
 | BIAS | 0_1_1_1_1_1 | `BIAS_CYCLES` (12) |
 | SETTLE | 0_1_1_0_1_1 | `SETTLE_CYCLES` (12) |
 | UNCLAMP | 0_1_1_0_0_1 | `UNCLAMP_CYCLES` (1) |
-| LISTEN | 0_1_1_0_0_0 | until TX_EN |
-| TRANSMIT | 1_1_0_1_1_1 | until TX_EN falls |
+| LISTEN | 0_1_1_0_0_0 | until a request |
+| TRANSMIT | 1_1_0_1_1_1 | until the synchronised TX_EN falls |
 | RETURN | 1_1_1_1_1_1 | `RETURN_CYCLES` (24) |
 | RELEASE | 1_1_1_0_1_1 | `RELEASE_CYCLES` (8), then UNCLAMP |
 
-A 5-bit counter times every state. It is cleared whenever its state ends, whenever
-TX_EN is high and in the untimed states.
+## What the first version got wrong
 
-## Clock gate and reset
+The first version gated the clock with an AND gate driven by PD masked with TX_EN, and took TX_EN
+straight into the next-state logic. The review of the first landing showed five faults in it, and
+one more reading of the plan's fix three more:
 
-PD masked by TX_EN (`run = ~pd | tx_en`) drives one AND gate with CLK, so in power-down
-only that gate input sees the running clock. The same signal resets the two
-synchroniser flip-flops, and their output (`wake`) holds the state and counter
-flip-flops in reset. Assertion is therefore asynchronous and release is synchronous.
+- TX_EN raised in power-down opened the pair only after the sequencer had woken, 2.6 to 3.5 cycles
+  later, and never with the clock stopped (L3).
+- TX_EN at a clock edge changes five of the six state bits, so a setup miss could load a mixed code
+  (L4).
+- The AND gate failed the gating hold check by 10 ns and passed runt edges when the clock started
+  (L5).
+- With PD low during the supply ramp the gate netlist stayed unknown (L6).
+- The state register reached OFF only through clock edges, so with PD high and the clock stopped the
+  macro could draw milliamperes after power-up (L11).
+- A gain code written in UNCLAMP was loaded on the edge that opened the reset (L12), and the bank
+  took the code straight from the pins, so a change while listening stepped the output by 0.37 V
+  (L2).
+- A TX_EN pulse between two edges opened and closed the pair with no RETURN or RELEASE (L13).
 
-We kept an AND gate rather than an OR gate because the flip-flops capture on the
-rising edge. Enabling while CLK is high gives a short rising edge that only the
-synchroniser sees, which is the case it exists for. Disabling only gives falling
-edges. An OR gate would give a rising edge on the state register a gate delay
-before `wake` resets it, which can pulse `rst` for a few hundred picoseconds.
+## The version now
 
-Yosys maps the gate to `sky130_fd_sc_hd__and2_0` (A = `clk`, B = `run`) and `run` to
-`nand2b_1`. The AND gate drives the 13 flip-flop clocks directly.
+- TX_EN sets a request flip-flop (sky130_fd_sc_hd__dfbbp) on its asynchronous set. The request is
+  ORed into `rtz`, `clamp` and `rst` and ANDed out of `sw_on`, so the switch takes its transmit
+  setting a few nanoseconds after TX_EN with or without a clock. Its inverted output drives the
+  `sw_on` gate, which keeps the cell's second output in use.
+- Two flip-flops on the free-running clock synchronise the request into the state machine, which
+  moves every state to TRANSMIT. TRANSMIT clears the request and both stages on each edge, and ends
+  when TX_EN, synchronised by two more flip-flops, is low. The pair closes 50 to 75 ns after
+  TX_EN falls.
+- While asleep the request clears as TX_EN falls (its reset is `~wake & ~tx_en`), because no
+  state machine is awake to take it.
+- PD resets the wake synchroniser at once, and `wake` resets every other flip-flop, so the whole
+  register is in OFF as soon as PD rises, clock or no clock. Release follows two edges of the
+  free-running clock.
+- The other flip-flops are clocked through sky130_fd_sc_hd__dlclkp, enabled by `wake` and by
+  `state != LISTEN | go`, all flip-flop outputs. The clock therefore stops in power-down and while
+  listening.
+- The gain code is a two-bit register loaded on the edges of BIAS, TRANSMIT and RETURN, when fast
+  is high. The last load is the edge that ends RETURN, nine cycles before the reset opens. The code
+  is not synchronised, because only the capacitor bank reads it, with the reset held for nine more
+  cycles. A code that changes within the setup window of that last edge can still be taken bit by
+  bit for one transmit, so the datasheet asks for a stable code from the burst's end to the end of
+  RETURN.
 
-## Behaviour around TX_EN
-
-- TX_EN high moves every state but OFF to TRANSMIT at the next edge.
-- OFF leaves for BIAS on the first edge after `wake` rises and never looks at TX_EN.
-- PD raised during TRANSMIT waits for TX_EN to fall, then resets to OFF at once.
-- TX_EN raised while PD is high releases the mask, so the sequencer wakes, passes one
-  cycle through BIAS and reaches TRANSMIT on the third or fourth clock edge after
-  TX_EN rose (the fourth in the Icarus run). It returns to OFF as soon as TX_EN falls.
-
-In the last case the pair stays closed with Mc on for up to four cycles of TX_EN.
-TX_EN leads the first transmit edge by at least four cycles, so the switch opens
-just in time, with little margin for the level shifter delay (about 2 ns).
+Yosys maps it to 87 cells (19 flip-flops, the request flip-flop and the gating cell), 1036 transistors in
+the gate netlist against 661 before.
 
 ## Results
 
 | check | result |
 |---|---|
-| cells after synthesis (tt liberty) | 55 (13 flip-flops) |
-| Icarus, RTL against the gate netlist on the PDK Verilog models | no mismatch, no unknown output after reset |
-| ngspice, gate netlist on the PDK cells with both level shifters, 0.1 ns step | sequence matches the RTL at tt, slow_cold and fast_hot |
-| CPU time of that 4.2 us run | 234 s (tt), 241 s (slow_cold), 234 s (fast_hot) |
-| supply current with PD high and CLK running, ff 1.98 V 85 C | 6.9 nA (transient average over 0.8 us) |
-
-The ngspice check covered PD release, the wake-up to LISTEN, a 5-cycle TX_EN burst
-with RETURN (24 cycles) and RELEASE (8 cycles), and TX_EN rising 4 cycles after
-PD release, which was taken from BIAS. `fast` showed no glitch when PD forced OFF
-from LISTEN at tt. The run needs a step of 0.2 ns or less (see the note on the
-transient step).
+| `sequencer` bench, RTL and gate netlist in Icarus | no failure, no unknown output after PD |
+| `flow` bench | setup slack 1.24 ns (slow) and 3.75 ns (fast), hold 0.56 ns and 0.10 ns, no route violation |
+| `powerdown_transmit` at tt | pair open 3.1 ns after TX_EN, clock running or stopped |
+| `system` at tt, 0.2 ns step | state durations as the RTL, 2.81 Newton iterations a point against 3.3 before |
