@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean
+.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean aline
 
 all: netlists sequencer layout pex
 
@@ -66,6 +66,13 @@ doc/preamp_core.png: scripts/render_layout.py $(LAYOUTS)
 # main job: the whole receive path at the typical corner
 system: all
 	signoff sim signoff/areta.toml system --corner tt --samples 0
+
+# A-line echo records from the model at tt. The model bench leaves its parameters in its run folder.
+MODEL_TT := build/signoff/areta.sim.model/spec/model/tt/model.json
+
+aline: all
+	signoff sim signoff/areta.toml model --corner tt --samples 0
+	$(PYTHON) scripts/aline.py $(MODEL_TT) build/aline doc/aline.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

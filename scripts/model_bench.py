@@ -352,7 +352,7 @@ def figures(parameters, temperature):
     result["loop_gain_5mhz_db"] = 20 * math.log10(abs(loop))
     result["crossover_mhz"] = model.unity_gain_frequency(**arguments) / 1e6
     result["gm_ms"] = ota["gm"] * 1e3
-    result["ota_gain_1mhz_db"] = 20 * math.log10(ota["gm"] / ota["g_out"])
+    result["g_out_us"] = ota["g_out"] * 1e6
     result["f_nd_mhz"] = ota["f_nd"] / 1e6
     result["c_load_pf"] = arguments["c_load"] * 1e12
     result["c_s_pf"] = arguments["c_s"] * 1e12
