@@ -13,10 +13,10 @@ import model_bench
 from areta_model import ModelError
 
 # PHYSICAL CONSTANTS
-# Diagnostic Ultrasound: Physics and Equipment (Hoskins, Martin, Thrush), chapter 2, speed of sound
+# Diagnostic Ultrasound: Physics and Equipment, 2nd edition, chapter 2 (Physics), speed of sound
 SPEED_OF_SOUND = 1540.0         # m/s, the soft-tissue average that scanners assume
-# Diagnostic Ultrasound: Physics and Equipment (Hoskins, Martin, Thrush), chapter 2, attenuation
-ATTENUATION = 0.6               # dB/cm/MHz one way, soft tissue, taken over the round trip
+# Diagnostic Ultrasound: Physics and Equipment, 2nd edition, chapter 2 (Physics), attenuation
+ATTENUATION = 0.6               # dB/cm/MHz one way, a soft-tissue average, taken over the round trip
 
 # ECHOES
 CENTRE_FREQUENCY = 10e6         # the transducer's and the transmit burst's

@@ -291,8 +291,8 @@ def bank_parameters(ac):
 def code_arguments(parameters, code):
     ota = parameters["ota"]
     bank = parameters["bank"][code]
-    table = {"frequency": np.asarray(ota["y_out"]["frequency"]),
-             "y": np.asarray(ota["y_out"]["real"]) + 1j * np.asarray(ota["y_out"]["imaginary"])}
+    frequency, y_out = response(ota["y_out"])
+    table = {"frequency": np.asarray(frequency), "y": y_out}
     arguments = {
         "gm": ota["gm"],
         "g_out": ota["g_out"],
@@ -310,7 +310,7 @@ def code_arguments(parameters, code):
 
 
 def response(table):
-    return table["frequency"], np.asarray(table["gain_re"]) + 1j * np.asarray(table["gain_im"])
+    return table["frequency"], np.asarray(table["real"]) + 1j * np.asarray(table["imaginary"])
 
 
 def code_gain(parameters, code, source=False):
@@ -357,7 +357,7 @@ def figures(parameters, temperature):
     result["c_load_pf"] = arguments["c_load"] * 1e12
     result["c_s_pf"] = arguments["c_s"] * 1e12
     result["c_in_pf"] = arguments["c_in"] * 1e12
-    result["buffer_gain"] = parameters["buffer"]["gain_re"][0]
+    result["buffer_gain"] = parameters["buffer"]["real"][0]
     result["switch_ohm"] = parameters["switch_ohm"]
     return result
 
@@ -391,8 +391,8 @@ def measure(folder, header, netlist, temperature):
         "ota": ota_parameters(ota_ac, ota_noise),
         "buffer": {
             "frequency": buffer_ac["frequency"].tolist(),
-            "gain_re": buffer_ac["v(out)"].real.tolist(),
-            "gain_im": buffer_ac["v(out)"].imag.tolist(),
+            "real": buffer_ac["v(out)"].real.tolist(),
+            "imaginary": buffer_ac["v(out)"].imag.tolist(),
         },
         "bank": bank_parameters(bank_ac),
         "switch_ohm": switch_ohm,
