@@ -41,9 +41,8 @@ recho echo 0 1m
 xdut tx out clk pd tx_en g1 g0 ready vdd vdd5 0 areta
 xadc out clk clkb vdd 0 adc_sampler
 
-* The step is held at 0.2 ns. At 0.5 ns the flip-flops of the sequencer lost state in some
-* runs without any error from the simulator, and the Newton iterations per step went up.
-.tran 0.5n 4.5u 0 0.2n
+* step capped at 1 ns with trtol=1, as in the whole-circuit bench
+.tran 1n 4.5u 0 1n
 .control
 set num_threads=1
 option interp
@@ -51,7 +50,7 @@ set wr_singlescale
 set wr_vecnames
 * gmin back at its default and abstol at 100 pA, kept as in the system bench (see the note on gmin
 * in the sequencer's transients).
-option gmin=1e-12 abstol=1e-10
+option gmin=1e-12 abstol=1e-10 trtol=1
 run
 rusage traniter tranpoints rejected time
 let idd = -i(vdd)

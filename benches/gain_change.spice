@@ -35,15 +35,15 @@ vecho echo 0 sin(0 6m 10meg 3.1u)
 xdut tx out clk pd tx_en g1 g0 ready vdd vdd5 0 areta
 xadc out clk clkb vdd 0 adc_sampler
 
-* step held at 0.2 ns, as in the whole-circuit bench
-.tran 0.5n 4u 0 0.2n
+* step capped at 1 ns with trtol=1, as in the whole-circuit bench
+.tran 1n 4u 0 1n
 .control
 set num_threads=1
 option interp
 set wr_singlescale
 set wr_vecnames
 * as in the whole-circuit bench
-option gmin=1e-12 abstol=1e-10
+option gmin=1e-12 abstol=1e-10 trtol=1
 run
 rusage traniter tranpoints rejected time
 wrdata gain_change.txt v(out) v(xadc.hold) v(tx) v(clk) v(pd) v(tx_en) v(g0) v(g1) xdut.gl0 xdut.gl1 xdut.rst v(vdd) v(vdd5)

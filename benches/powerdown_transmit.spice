@@ -49,15 +49,15 @@ xadc_run out_run clk clkb vdd 0 adc_sampler
 xstop tx_stop out_stop clk_stop pd tx_en g1 g0 ready_stop vdd vdd5 0 areta
 xadc_stop out_stop clk_stop clkb_stop vdd 0 adc_sampler
 
-* The step is held at 0.2 ns for the running clock, as in the whole-circuit bench.
-.tran 0.5n 1.6u 0 0.2n
+* step capped at 1 ns with trtol=1, as in the whole-circuit bench
+.tran 1n 1.6u 0 1n
 .control
 set num_threads=1
 option interp
 set wr_singlescale
 set wr_vecnames
 * as in the whole-circuit bench
-option gmin=1e-12 abstol=1e-10
+option gmin=1e-12 abstol=1e-10 trtol=1
 run
 rusage traniter tranpoints rejected time
 wrdata powerdown_transmit.txt v(tx_en) v(vdd) v(vdd5) v(tx_run) xrun.xrx.rx xrun.xrx.xsw.s xrun.sw_g v(tx_stop) xstop.xrx.rx xstop.xrx.xsw.s xstop.sw_g

@@ -46,15 +46,15 @@ recho echo 0 1m
 xdut tx out clk pd tx_en g1 g0 ready vdd vdd5 0 areta
 xadc out clk clkb vdd 0 adc_sampler
 
-* step held at 0.2 ns, as in the whole-circuit bench
-.tran 0.5n 5.6u 0 0.2n
+* step capped at 1 ns with trtol=1, as in the whole-circuit bench
+.tran 1n 5.6u 0 1n
 .control
 set num_threads=1
 option interp
 set wr_singlescale
 set wr_vecnames
 * as in the whole-circuit bench
-option gmin=1e-12 abstol=1e-10
+option gmin=1e-12 abstol=1e-10 trtol=1
 run
 rusage traniter tranpoints rejected time
 let idd = -i(vdd)

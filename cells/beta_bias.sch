@@ -93,7 +93,7 @@ C {lab_pin.sym} 740 30 0 1 {name=l48 sig_type=std_logic lab=pbias_raw}
 C {lab_pin.sym} 700 0 0 0 {name=l49 sig_type=std_logic lab=pbias_raw}
 C {lab_pin.sym} 740 -30 0 1 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 0 0 1 {name=l51 sig_type=std_logic lab=vdd}
-T {200 uA diode, 1/10.4 of the folding sources, charges their gates within BIAS} 780 40 0 0 0.2 0.2 {}
+T {200 uA diode, 1/9.4 of the folding sources, charges their gates within BIAS} 780 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 720 180 0 0 {name=R2 W=1.41 L=31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 150 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 210 0 1 {name=l53 sig_type=std_logic lab=ps}

@@ -77,16 +77,20 @@ thirteen whole-circuit runs take 1075 to 1222 s each.
 
 ## Use
 
-The project needs ngspice 45, xschem, Magic, Yosys with `read_slang`, the sky130A PDK under
-`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. The layout
-picture needs Python with the `klayout` module (`$PYTHON_EXE`). Only a run whose last
-line is SIGNOFF PASS is signed off. While rows or parts stand in `signoff/pending`, the run ends
-SIGNOFF OPEN.
+The project needs ngspice 45, xschem, Magic, Yosys with `read_slang`, Icarus Verilog,
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 with NumPy,
+Matplotlib and pytest, and `signoff`, the project's sign-off command. The layout picture needs
+Python with the `klayout` module (`$PYTHON_EXE`). Only a run whose last line is SIGNOFF PASS is
+signed off. While rows or parts stand in `signoff/pending`, the run ends SIGNOFF OPEN.
 
 | command | what it does |
 |---|---|
 | `make system` | builds every netlist and runs the whole-circuit bench at typical |
 | `make test` | builds everything, runs the pytest suite and the whole `signoff run` on each configuration in `signoff/` |
+| `make matrix` | gain and bandwidth at every code, corner, 0 C and 85 C, recorded in `doc/records/matrix.md` |
+| `make variants` | the whole-circuit variants of the review, recorded in `doc/records/variants.md` |
+| `make aline` | the model's A-line echo records at tt into `build/aline/`, and `doc/aline.png` |
+| `make plots` | the datasheet's plots from runs at tt |
 | `make layout_picture` | renders the drawn cells into `doc/preamp_core.png` |
 
 `make` alone netlists the xschem cells into `build/xschem/`, synthesises the sequencer to
@@ -186,6 +190,31 @@ supplies ramp.
 The sequencer's self-checking bench and reset test run in Icarus (`sequencer` bench), and one
 script takes it through OpenROAD-flow-scripts for sky130hd (`flow` bench).
 
+## Model
+
+`scripts/areta_model.py` is a small-signal model of the preamplifier: the loop gain from the
+OTA's gm, output admittance, load and non-dominant pole, the closed-loop gain from the extracted
+capacitor ratio and the buffer's gain, and the input-referred noise from the OTA's `.noise` density
+through the capacitive divider, the switch's on-resistance and the transducer's loss. The `model`
+bench (`scripts/model_bench.py`) takes its parameters from block runs at the corner, runs the
+bandwidth bench's circuit itself, and prints the model's bandwidth against the transistors'.
+
+| figure (model bench) | tt, 27 C | slow_cold, 0 C | fast_hot, 85 C |
+|---|---|---|---|
+| bandwidth error against the transistors | -0.90 % | -1.40 % | -0.47 % |
+| model / transistor bandwidth at 32 dB | 49.97 / 50.43 MHz | 38.63 / 39.18 MHz | 62.74 / 63.04 MHz |
+| model gain error, 32 / 26 / 22.5 / 20 dB | +0.13 / +0.22 / +0.24 / +0.25 dB | +0.05 / +0.18 / +0.22 / +0.24 dB | +0.20 / +0.24 / +0.26 / +0.26 dB |
+| model input noise at 32 dB | 9.58 uVrms | 9.54 uVrms | 10.08 uVrms |
+
+These are from `signoff sim signoff/areta.toml model --corner CORNER --samples 0` on the merge of
+the model. `make aline` uses the model at tt for A-line records: point reflectors every 0.5 cm
+from 1 to 15 cm in soft tissue (0.6 dB/cm/MHz each way, 1540 m/s), 7-cycle 10 MHz echoes of 10 mV
+at 1 cm falling as 1/depth, the model's noise in the 0.5 to 15 MHz band and the output clipping at
+0.15 V. The echo SNR falls to 0 dB at 4.35 cm at every code, because the input-referred noise does
+not change with the code; the 32 and 26 dB codes clip at 1 cm.
+
+![echo SNR against depth](doc/aline.png)
+
 ## Benches
 
 Benches are plain ngspice decks in `benches/`. The transducer is the Butterworth-Van Dyke model
@@ -198,6 +227,8 @@ deck's waveforms; each has its tests in `tests/`.
 |---|---|
 | system | echo_gain_db, wakeup_us, recovery_us, junction_forward_v, active_mw, vcm_error_mv, sequence_errors, reset_step_mv, out_dc_mv, vcm_v, supply_ma |
 | early_transmit | TX_EN rising four cycles after PD release: vcm_charged, ready_at_end, sequence_errors |
+| powerdown_transmit | TX_EN raised in power-down, on one macro with the clock running and one with it stopped: the pair's gate during the burst, junction forward voltages, the pair closed again |
+| gain_change | the gain code changed from 00 to 11 while listening, then a transmit: change_step_mv, error_20db |
 | gain | error_20db, error_26db, error_32db, buffer_gain |
 | ota_gain | ota_dc_gain_db (open loop at the closed-loop operating point) |
 | bandwidth | f3db_mhz |
@@ -206,6 +237,9 @@ deck's waveforms; each has its tests in `tests/`.
 | buffer_loop | phase_margin_deg, buffer_gain |
 | startup | settle_us, vcm_settle_mv |
 | powerdown | supply_ua, per supply pin, with the clock running and stopped |
+| model | the Python model against the transistors: bandwidth_error_pct, the model's gain errors, bandwidths and noise |
+| sequencer | failures of the self-checking Icarus bench on the RTL and the gate netlist, unknown_outputs of the reset test |
+| flow | setup and hold slack of the routed sequencer at the slow and fast corners with a 5% derate, route_violations |
 
 The whole-circuit bench reads OUT from the ADC's sampling capacitor 6 ns after each falling clock
 edge. It gives a wake-up time only when vcm is within 5 mV of its final DC value (the divider tap it

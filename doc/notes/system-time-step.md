@@ -229,3 +229,35 @@ wells as their junction capacitance, the clean-clone run of `.ci/run` on cb36b6b
 
 The slowest single run is mismatch sample 1 (1222 s), and no sample is more than 1.06 times the
 samples' median (1159 s). The whole CI is still 11 minutes over its 30.
+
+## The repaired sequencer, and trtol
+
+The repaired sequencer has 1036 transistors against 661, because it synchronises TX_EN and the
+request and latches the gain code, and its clock stops while it listens. At the 0.2 ns cap the
+system bench at tt took 57791 points at 2.81 iterations a point (3.3 before), and 833 s of analysis
+with four runs sharing the machine.
+
+The cap was tried again, each time with the print step equal to the cap so that `option interp`
+writes true grid points. With ngspice's default trtol, a 0.5 ns cap gave 21.94 cycles of RETURN and
+a 1 ns cap 32.92, against 24, with no error from the simulator: the sequencer's counter still loses
+or gains counts when a step spans a clock edge. With `trtol=1` the truncation error follows the
+flip-flops' switching, and every state duration was right. Device bypass moved the figures badly
+(wake-up 4.55 us against 0.225 us at tt) and was dropped.
+
+| system bench | 0.2 ns cap | 1 ns cap, trtol=1 |
+|---|---|---|
+| tt: points, iterations, analysis | 57791, 162505, 833 s | 31182, 110204, 667 s |
+| slow_cold | 57555, 162718, 819 s | 31109, 111079, 523 s |
+| fast_hot | 57669, 166915, 843 s | 32518, 117607, 586 s |
+| tt: wake-up, recovery, echo gain | 0.225 us, 0.0347 us, 31.872 dB | 0.225 us, 0.0346 us, 31.869 dB |
+| tt: output DC, reset step, junction | 368.84 mV, 3.70 mV, 0.1239 V | 369.11 mV, 4.00 mV, 0.1237 V |
+| slow_cold: wake-up, recovery, echo gain | 0.275 us, 0.1083 us, 31.667 dB | 0.275 us, 0.1083 us, 31.673 dB |
+| slow_cold: output DC, reset step, junction | 323.66 mV, 3.02 mV, 0.1077 V | 323.63 mV, 3.01 mV, 0.1083 V |
+| fast_hot: wake-up, recovery, echo gain | 0.800 us, 0.0101 us, 32.006 dB | 0.800 us, 0.0102 us, 32.001 dB |
+| fast_hot: output DC, reset step, junction | 460.49 mV, 2.23 mV, 0.1421 V | 460.45 mV, 2.30 mV, 0.1425 V |
+
+The early-transmit, gain-change and power-down-transmit benches agreed as closely at tt (closing,
+vcm, junctions and the 20 dB echo within 0.13 ns, 0.05 mV, 0.1 mV and 0.003 dB). Every bench that
+runs the sequencer now caps the step at 1 ns with trtol=1. The analysis times above come from runs
+that shared the machine with three to five others, so they compare within a row only roughly; the
+iteration counts fall by a third.
