@@ -41,17 +41,19 @@ how the design answers it and where it is checked. "Listed" means the check is n
      - RETURN is 24 cycles and RELEASE 8 cycles with Mk on, then UNCLAMP.
      - ``system`` bench: ``recovery_us`` over more than 3 us after closing and
        ``rx_at_second_release_mv``, at every corner and in the ten mismatch samples (row
-       recovery_mismatch). The TX_EN phase sweep at slow_cold is listed.
+       recovery_mismatch). ``make variants`` runs TX_EN falling 0.1 ns before, at and after a
+       clock edge at slow_cold, recorded in ``doc/records/variants.md``.
    * - R4
      - Switch junctions. The pair closing into the ring-down takes TX to -0.45 V, and Mc in the S well
        would see 0.56 V. PD during TRANSMIT let S float.
      - high
      - Mc is in the substrate with its body at VSS, Ma and Mc are equal. OFF is the return-to-zero
-       state and PD is masked while TX_EN is high.
+       state. PD is no longer masked: the transmit request holds the pair open until TX_EN falls,
+       whatever PD does.
      - ``system`` bench: ``junction_forward_v`` over Ma, Mb, Mc, Mk and both well junctions, each
        printed, at every corner. The well junctions are read from their node voltages, since they
-       are simulated as their capacitance (see the note on the well diode). The PD-during-transmit
-       variant is listed.
+       are simulated as their capacitance (see the note on the well diode). ``make variants``
+       raises PD 5 ns before and 5 ns after TX_EN falls at slow_cold (recorded).
    * - R5
      - Gain error at 32 dB. A single folded cascode at 1.62 V gives about 60 dB, and with the buffer's
        gm ro at 30 the error is -0.59 dB.
@@ -77,9 +79,10 @@ how the design answers it and where it is checked. "Listed" means the check is n
      - TX_EN in BIAS, SETTLE, RETURN or RELEASE was ignored, so a burst during SETTLE drove about
        37 pC per edge into the OTA input.
      - medium
-     - TX_EN high moves every state but OFF to TRANSMIT at the next edge.
-     - RTL state table, and the ``early_transmit`` bench, in which TX_EN rises in BIAS. The
-       sequencer's own bench and a system run with TX_EN in SETTLE are listed.
+     - A transmit request moves every awake state to TRANSMIT two to three edges after TX_EN,
+       and opens the pair at once.
+     - ``early_transmit`` bench (TX_EN in BIAS), the ``sequencer`` bench's case of TX_EN in every
+       state, and ``make variants`` with TX_EN in SETTLE at tt (recorded).
    * - R9
      - Noise. The folding devices, the divider and flicker give 9.2 uVrms at tt against the 8 uVrms
        stretch.
