@@ -72,7 +72,9 @@ MODEL_TT := build/signoff/areta.sim.model/spec/model/tt/model.json
 
 aline: all
 	signoff sim signoff/areta.toml model --corner tt --samples 0
-	$(PYTHON) scripts/aline.py $(MODEL_TT) build/aline doc/aline.png
+	@mkdir -p doc/records
+	@printf '# A-line records\n\nWritten by `make aline` through scripts/record.py, do not edit. Echo SNR of point reflectors from 1 to 15 cm at each gain code, from the model at tt; the records themselves are in build/aline/.\n\n' > doc/records/aline.md
+	$(PYTHON) scripts/record.py doc/records/aline.md -- $(PYTHON) scripts/aline.py $(MODEL_TT) build/aline doc/aline.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
