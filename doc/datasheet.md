@@ -86,7 +86,7 @@ the whole of TRANSMIT, RETURN and RELEASE. The clock is gated while the sequence
 - PD must be high while the supplies ramp. The flip-flops are reset by PD, and with PD low they
   may start in any state.
 - TX_EN must rise at least four clock cycles before the first transmit edge and fall with the
-  burst's last falling edge. The pair closes 50 to 75 ns after TX_EN falls.
+  burst's last falling edge. The pair closes 50 to 80 ns after TX_EN falls.
 - PD, TX_EN and G[1:0] may change at any phase of CLK.
 - The gain code is taken while fast is high (BIAS, TRANSMIT and RETURN), so a new code takes
   effect at the next transmit or wake-up, with no step at the output when it is written. It must be

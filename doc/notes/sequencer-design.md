@@ -44,7 +44,7 @@ one more reading of the plan's fix three more:
   `sw_on` gate, which keeps the cell's second output in use.
 - Two flip-flops on the free-running clock synchronise the request into the state machine, which
   moves every state to TRANSMIT. TRANSMIT clears the request and both stages on each edge, and ends
-  when TX_EN, synchronised by two more flip-flops, is low. The pair closes 50 to 75 ns after
+  when TX_EN, synchronised by two more flip-flops, is low. The pair closes 50 to 80 ns after
   TX_EN falls.
 - While asleep the request clears as TX_EN falls (its reset is `~wake & ~tx_en`), because no
   state machine is awake to take it.
