@@ -163,9 +163,10 @@ L2 to L6 and L11 to L13 are answered by the sequencer's repairs.
    * - L5
      - The plain AND clock gate fails its hold check and passes runt edges.
      - medium
-     - sky130_fd_sc_hd__dlclkp, enabled from flip-flops; the clock also stops while listening.
-     - ``flow`` bench: the gating cell's enable is timed (setup slack 20.3 ns slow, hold 0.56 ns
-       fast) among the rows flow_setup_* and flow_hold_*; ``powerdown`` with the clock running.
+     - Two sky130_fd_sc_hd__dlclkp in series, enabled from flip-flops: the first stops the clock
+       in power-down, the second also while listening.
+     - ``flow`` bench: both gates' enables are timed (setup slack at least 20.2 ns, hold at least
+       0.58 ns) among the rows flow_setup_* and flow_hold_*; ``powerdown`` with the clock running.
    * - L6
      - With PD low during the supply ramp the flip-flops start anywhere, READY possibly high.
      - medium

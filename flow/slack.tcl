@@ -16,25 +16,27 @@ if { ![check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -
   exit 1
 }
 
-# The kit's clock gate must carry its setup and hold checks, or the worst slacks
-# below would pass without it.
+# Each of the kit's clock gates must carry its setup and hold checks, or the worst
+# slacks below would pass without them.
 set gates [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlclkp_*"]
-if { [llength $gates] != 1 } {
-  puts stderr "expected one dlclkp clock gate, found [llength $gates]"
+if { [llength $gates] != 2 } {
+  puts stderr "expected two dlclkp clock gates, found [llength $gates]"
   exit 1
 }
-set enable [get_pins -of_objects $gates -filter "lib_pin_name == GATE"]
-foreach delay {max min} {
-  if { [llength [find_timing_paths -to $enable -path_delay $delay]] == 0 } {
-    puts stderr "the clock gate's enable has no $delay check at the $corner corner"
-    exit 1
+set enables [get_pins -of_objects $gates -filter "lib_pin_name == GATE"]
+foreach enable $enables {
+  foreach delay {max min} {
+    if { [llength [find_timing_paths -to $enable -path_delay $delay]] == 0 } {
+      puts stderr "the enable [get_full_name $enable] has no $delay check at the $corner corner"
+      exit 1
+    }
   }
 }
 
 # REPORTS
 report_checks -path_delay max -group_path_count 5 -format end > $report
 report_checks -path_delay min -group_path_count 5 -format end >> $report
-report_checks -path_delay min_max -to $enable >> $report
+report_checks -path_delay min_max -to $enables >> $report
 report_checks -path_delay max -fields {slew cap fanout} >> $report
 report_checks -path_delay min -fields {slew cap fanout} >> $report
 

@@ -40,6 +40,7 @@ module sequencer #(
     logic [4:0] count;
     logic count_done;
     logic in_transmit;
+    logic awake_clk;
     logic gated_clk;
 
     assign in_transmit = state == TRANSMIT;
@@ -55,6 +56,25 @@ module sequencer #(
         else    wake_sync <= {wake_sync[0], 1'b1};
 
     assign wake = wake_sync[1];
+
+    // CLOCK GATES
+    // The kit's gating cell latches its enable while the clock is low, so no runt edge
+    // forms, and both enables come from flip-flops. awake_clk stops in power-down, where
+    // only the wake synchroniser and this gate see the running clock. gated_clk, taken
+    // from it, also stops while the sequencer listens.
+    logic clock_enable;
+
+    sky130_fd_sc_hd__dlclkp_1 awake_gate (
+        .CLK (clk),
+        .GATE(wake),
+        .GCLK(awake_clk)
+    );
+
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .CLK (awake_clk),
+        .GATE(clock_enable),
+        .GCLK(gated_clk)
+    );
 
     // TRANSMIT REQUEST
     // TX_EN sets the request at once, with or without a clock, and the request holds
@@ -83,30 +103,19 @@ module sequencer #(
     logic go;
     logic tx_held;
 
-    always_ff @(posedge clk or negedge wake)
+    always_ff @(posedge awake_clk or negedge wake)
         if (!wake)            request_sync <= 2'b00;
         else if (in_transmit) request_sync <= 2'b00;
         else                  request_sync <= {request_sync[0], request};
 
-    always_ff @(posedge clk or negedge wake)
+    always_ff @(posedge awake_clk or negedge wake)
         if (!wake) tx_en_sync <= 2'b00;
         else       tx_en_sync <= {tx_en_sync[0], tx_en};
 
     assign go      = request_sync[1];
     assign tx_held = tx_en_sync[1];
 
-    // CLOCK GATE
-    // The kit's gating cell latches its enable while the clock is low, so no runt edge
-    // forms. The enable comes from flip-flops only; the clock stops while listening.
-    logic clock_enable;
-
     assign clock_enable = wake & (state != LISTEN | go);
-
-    sky130_fd_sc_hd__dlclkp_1 clock_gate (
-        .CLK (clk),
-        .GATE(clock_enable),
-        .GCLK(gated_clk)
-    );
 
     // STATE REGISTER
     always_ff @(posedge gated_clk or negedge wake)

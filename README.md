@@ -182,8 +182,8 @@ BIAS short still leaves vcm charged before RELEASE.
 
 PD resets every flip-flop at once through the wake synchroniser, whose release follows two edges
 of the free-running clock. Every other flip-flop is clocked through the kit's gating cell
-(sky130_fd_sc_hd__dlclkp), enabled from flip-flops while the sequencer is awake and not idle in
-LISTEN. The gain code G[1:0] is loaded into the sequencer's own register only while fast is high,
+(sky130_fd_sc_hd__dlclkp), enabled from flip-flops: one gate stops the clock in power-down, and a
+second one behind it also stops it while the sequencer listens. The gain code G[1:0] is loaded into the sequencer's own register only while fast is high,
 so a code written while listening takes effect at the next transmit. PD must be high while the
 supplies ramp.
 

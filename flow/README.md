@@ -28,23 +28,23 @@ and net delays. The inputs and outputs have no clock relation outside the macro:
 | pd, tx_en, g_in | 5 ns max delay, no hold check | asynchronous, and they reach only synchronisers, asynchronous set and reset pins, or a register reloaded on every edge while fast is high |
 | every output | 5 ns max delay from the clk pin, 50 fF load | the analog blocks count their phases in whole cycles |
 
-The check of the kit's clock gate (`dlclkp`) on its enable is timed like a flip-flop's setup and
-hold. The scripts stop if that check is missing, if an endpoint is unconstrained or if OpenSTA
+The checks of the kit's two clock gates (`dlclkp`) on their enables are timed like a flip-flop's
+setup and hold. The scripts stop if either check is missing, if an endpoint is unconstrained or if OpenSTA
 warns about a name in the SDC.
 
 ## Results
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack | 1.242 ns | 3.748 ns |
-| worst hold slack | 0.555 ns | 0.098 ns |
-| clock gate enable, setup | 20.26 ns | 23.54 ns |
-| clock gate enable, hold | 1.88 ns | 0.56 ns |
+| worst setup slack | 0.493 ns | 3.484 ns |
+| worst hold slack | 0.556 ns | 0.098 ns |
+| clock gate enables, setup | 20.20 ns | 23.30 ns |
+| clock gate enables, hold | 1.91 ns | 0.58 ns |
 
-Detailed routing ends with no violation. The die is 65.3 um square with 114 cells, taps and fill
-aside. The worst setup slack comes from the output bound (`fast`, 3.76 ns from the clk pin at the
-slow corner), and the worst hold slack from the second TX_EN synchroniser stage at the fast corner.
-Register-to-register paths have about 20 ns of slack.
+Detailed routing ends with no violation. The worst setup slack comes from the output bound
+(`fast` from the state register, behind both clock gates, at the slow corner), and the worst hold
+slack from the second TX_EN synchroniser stage at the fast corner. Register-to-register paths have
+about 20 ns of slack.
 
 Note that OpenSTA does not time through asynchronous set and reset arcs, so TX_EN to `sw_on`
 through the request flip-flop is not one path here. It is bounded in two parts: TX_EN to the

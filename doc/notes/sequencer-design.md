@@ -51,9 +51,16 @@ one more reading of the plan's fix three more:
 - PD resets the wake synchroniser at once, and `wake` resets every other flip-flop, so the whole
   register is in OFF as soon as PD rises, clock or no clock. Release follows two edges of the
   free-running clock.
-- The other flip-flops are clocked through sky130_fd_sc_hd__dlclkp, enabled by `wake` and by
-  `state != LISTEN | go`, all flip-flop outputs. The clock therefore stops in power-down and while
-  listening.
+- The other flip-flops are clocked through two sky130_fd_sc_hd__dlclkp cells in series. The first,
+  enabled by `wake`, clocks the request and TX_EN synchronisers and stops in power-down. The
+  second, enabled by `wake & (state != LISTEN | go)`, clocks the state, counter, request and gain
+  flip-flops and also stops while listening. Both enables are flip-flop outputs.
+- With one gate and the four synchroniser stages on the free-running clock, the power-down current
+  with the clock running came out at 2.9 to 6.7 uA over the corners, 6.7 uA at fast_hot against the
+  5 uA row, in the clean-clone CI run on f3078a8: six flip-flops and a latch toggling at 40 MHz,
+  about 1 uA each at fast_hot, as the design review's R7 had estimated. With the synchronisers
+  behind the first gate, only the wake synchroniser and that gate's latch see the clock in
+  power-down, and the powerdown bench reads 3.27 uA at fast_hot.
 - The gain code is a two-bit register loaded on the edges of BIAS, TRANSMIT and RETURN, when fast
   is high. The last load is the edge that ends RETURN, nine cycles before the reset opens. The code
   is not synchronised, because only the capacitor bank reads it, with the reset held for nine more
@@ -61,7 +68,7 @@ one more reading of the plan's fix three more:
   bit for one transmit, so the datasheet asks for a stable code from the burst's end to the end of
   RETURN.
 
-Yosys maps it to 87 cells (19 flip-flops, the request flip-flop and the gating cell), 1036 transistors in
+Yosys maps it to 88 cells (19 flip-flops, the request flip-flop and two gating cells), 1056 transistors in
 the gate netlist against 661 before.
 
 ## Results
@@ -69,6 +76,6 @@ the gate netlist against 661 before.
 | check | result |
 |---|---|
 | `sequencer` bench, RTL and gate netlist in Icarus | no failure, no unknown output after PD |
-| `flow` bench | setup slack 1.24 ns (slow) and 3.75 ns (fast), hold 0.56 ns and 0.10 ns, no route violation |
+| `flow` bench | setup slack 0.49 ns (slow) and 3.48 ns (fast), hold 0.56 ns and 0.10 ns, no route violation |
 | `powerdown_transmit` at tt | pair open 3.1 ns after TX_EN, clock running or stopped |
 | `system` at tt, 0.2 ns step | state durations as the RTL, 2.81 Newton iterations a point against 3.3 before |
