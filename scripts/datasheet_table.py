@@ -2,6 +2,7 @@
 """Write the datasheet's table of rows from the values that a whole signoff run left in spec/values.csv."""
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -56,6 +57,15 @@ def read_values(path):
     return values
 
 
+def read_worst(path):
+    """signoff's judged figure of each row, which is the only record of a statistic over samples."""
+    try:
+        figures = json.loads(Path(path).read_text())["figures"]
+    except (OSError, ValueError, KeyError) as error:
+        raise TableError(f"{path}: {error}")
+    return {key.split(".", 1)[1]: value for key, value in figures.items() if key.startswith("spec.")}
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -79,16 +89,21 @@ def spread(values):
     return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
-def table(rows, values, run):
+def table(rows, values, worst, run):
     lines = [START, "", f"Figures from {run}.", "",
              "| row | limit | unit | tt | slow_cold | fast_hot | source |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:
         found = values.get(row["name"], {})
         bench = row["figure"].split(".")[0]
-        cells = [spread(found.get(corner, [])) for corner in CORNERS]
+        judged = row.get("corners", ["tt"] if row.get("samples") else CORNERS)
+        cells = [spread(found.get(corner, [])) if corner in judged else "-" for corner in CORNERS]
+        if row.get("statistic") and not found:
+            if row["name"] not in worst:
+                raise TableError(f"no figure for row {row['name']}")
+            cells[0] = number(worst[row["name"]])
         if row.get("samples"):
-            cells[0] += f" ({row['samples']} samples)"
+            cells[0] += f" ({row.get('statistic', 'each')} of {row['samples']} samples)"
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {' | '.join(cells)} | "
                      f"{SOURCES.get(bench, DEFAULT_SOURCE)} |")
     lines += ["", END]
@@ -106,12 +121,13 @@ def write(datasheet, text):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("values", help="spec/values.csv of a whole signoff run")
+    parser.add_argument("report", help="report.json of the same run")
     parser.add_argument("--config", default="signoff/areta.toml")
     parser.add_argument("--run", required=True, help="the run that made the values, in words")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
     args = parser.parse_args(argv)
     try:
-        write(args.datasheet, table(read_rows(args.config), read_values(args.values), args.run))
+        write(args.datasheet, table(read_rows(args.config), read_values(args.values), read_worst(args.report), args.run))
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 2
