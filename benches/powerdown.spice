@@ -33,8 +33,10 @@ set num_threads=1
 * in the sequencer's transients). 1e-12 S across every junction adds at most a few nA to the
 * supply current (about 1500 junctions, 1.8 V at most), and the 100 pA tolerance is a residual at
 * the supply nodes far below the 5 uA limit.
-option gmin=1e-12 abstol=1e-10
-tran 0.5n 2u 0 0.2n
+option gmin=1e-12 abstol=1e-10 trtol=1
+* step capped at 1 ns with trtol=1, as in the whole-circuit bench. At fast_hot the average read
+* 3.245 uA against 3.275 uA at a 0.2 ns cap
+tran 1n 2u 0 1n
 rusage traniter tranpoints rejected time
 meas tran vdd_avg avg i(vdd) from=1u to=2u
 meas tran vdd5_avg avg i(vdd5) from=1u to=2u
@@ -51,8 +53,7 @@ echo "clock_pin_ua = $&clock_pin_ua"
 * clock held low
 alter @vclk[pulse] = [ 0 0 0 1e-9 1e-9 11.5e-9 25e-9 ]
 alter @vclkb[pulse] = [ 1.8 1.8 0 1e-9 1e-9 11.5e-9 25e-9 ]
-* Nothing switches with the clock stopped, so the step may grow to 10 ns. The run with the clock
-* keeps 0.2 ns, because its average is taken over the charge of every edge.
+* Nothing switches with the clock stopped, so the step may grow to 10 ns.
 tran 0.5n 2u 0 10n
 rusage traniter tranpoints rejected time
 meas tran vdd_stopped avg i(vdd) from=1u to=2u

@@ -48,8 +48,8 @@ def read_values(path):
     try:
         with open(path, newline="") as handle:
             for record in csv.DictReader(handle):
-                where = record["where"].split()
-                values.setdefault(record["row"], {}).setdefault(where[0], []).append(float(record["value"]))
+                corner = re.split(r"[ ,]+", record["where"].strip())[0]
+                values.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     except (OSError, KeyError, ValueError, IndexError) as error:
         raise TableError(f"{path}: {error}")
     if not values:

@@ -34,7 +34,7 @@ samples = 10
 statistic = "sigma"
 """
 
-REPORT = '{"figures": {"spec.gain_32db": 0.2, "spec.spread": 9.3169}}'
+REPORT = '{"figures": {"spec.gain_32db": 0.2, "spec.spread": 4.5492}}'
 
 
 VALUES = """row,where,value,unit,netlist
@@ -42,6 +42,7 @@ gain_32db,tt temp=0,-0.12,dB,schematic
 gain_32db,tt temp=85,0.2,dB,schematic
 gain_32db,fast_hot temp=0,0.05,dB,schematic
 model_gain,tt sample=1,0.3,dB,schematic
+spread,"tt, sigma of 10 samples",4.5492,mV,schematic
 """
 
 
@@ -66,7 +67,7 @@ def test_known_table(tmp_path):
     assert "PLACEHOLDER" not in text and text.endswith("after\n")
     assert "| gain_32db | min -0.5, max 0.5 | dB | -0.12 to 0.2 | not run | 0.05 | transistors, extracted core |" in text
     assert "| model_gain | max 0.5 | dB | 0.3 (each of 10 samples) | - | - | model, parameters from block runs |" in text
-    assert "| spread | max 10 (sigma) | mV | 9.317 (sigma of 10 samples) | - | - |" in text
+    assert "| spread | max 10 (sigma) | mV | 4.549 (sigma of 10 samples) | - | - |" in text
     # included rows come first
     assert text.index("| gain_32db") < text.index("| model_gain")
 
@@ -84,7 +85,15 @@ def test_datasheet_without_section(tmp_path):
     assert dt.main([str(values), str(report), "--config", str(config), "--run", "x", "--datasheet", str(datasheet)]) == 2
 
 
+def test_statistic_from_the_report(tmp_path):
+    config, values, report, datasheet = files(tmp_path)
+    values.write_text("\n".join(line for line in VALUES.splitlines() if not line.startswith("spread")) + "\n")
+    assert dt.main([str(values), str(report), "--config", str(config), "--run", "x", "--datasheet", str(datasheet)]) == 0
+    assert "| spread | max 10 (sigma) | mV | 4.549 (sigma of 10 samples) |" in datasheet.read_text()
+
+
 def test_statistic_without_figure(tmp_path):
     config, values, report, datasheet = files(tmp_path)
+    values.write_text("\n".join(line for line in VALUES.splitlines() if not line.startswith("spread")) + "\n")
     report.write_text('{"figures": {}}')
     assert dt.main([str(values), str(report), "--config", str(config), "--run", "x", "--datasheet", str(datasheet)]) == 2

@@ -33,47 +33,51 @@ OTA-gain stretch are missed. `doc/datasheet.md` is the datasheet.
 
 Figures on the extracted core (OTA, capacitor bank, reset switch from `make pex`) with the other
 blocks as schematics carrying estimated wire loads, and the sequencer as the kit's cells on
-transistors. They come from the clean-clone run of `.ci/run` on commit cb36b6b (23 December),
-which ends SIGNOFF OPEN for `signoff/areta.toml` with only the listed rows open, and SIGNOFF PASS
-for `signoff/preamp_core.toml`. signoff labels every figure of `signoff/areta.toml` "on the
-schematic" although its run folders hold the extracted cells (listed as extracted_label). No
-figure is from the model.
+transistors. They come from the clean-clone run of `.ci/run` on commit 4fb7618 (23 December),
+which ends SIGNOFF PASS for both `signoff/areta.toml` and `signoff/preamp_core.toml`. signoff
+labels every figure of `signoff/areta.toml` "on the schematic" although its run folders hold the
+extracted cells (listed as extracted_label). The model's figures are in the Model section, and
+`doc/datasheet.md` has every row at every corner.
 
 | row | limit | tt (27 C, or 0 C / 85 C) | over the corners, 0 C and 85 C | bench |
 |---|---|---|---|---|
-| function_typical, function_corners (echo gain, 32 dB code) | 30.5 to 33.0 dB | 31.87 dB | 31.67 (slow_cold) to 32.01 dB (fast_hot) | system |
+| function_typical, function_corners (echo gain, 32 dB code) | 30.5 to 33.0 dB | 31.87 dB | 31.67 (slow_cold) to 32.00 dB (fast_hot) | system |
 | gain error, 20 / 26 / 32 dB codes | within 0.5 dB | +0.23 / +0.17 / +0.05 dB (0 C), +0.22 / +0.15 / +0.02 dB (85 C) | -0.12 dB (32 dB, slow_cold, 85 C) to +0.24 dB (20 dB, fast_hot, 0 C) | gain |
 | gain error at 32 dB, ten mismatch samples (project row) | within 0.5 dB | +0.005 to +0.060 dB | | gain |
 | OTA open-loop DC gain (stretch, budget 66 dB) | at least 66 dB | 66.0 / 64.7 dB | 62.9 dB (slow_cold, 85 C) to 66.2 dB | ota_gain |
 | -3 dB bandwidth at 32 dB | at least 20 MHz | 50.4 / 49.2 MHz | 38.7 MHz (slow_cold, 85 C) to 65.6 MHz | bandwidth |
 | input noise, 0.5 to 15 MHz, 32 dB | at most 15 uVrms | 9.01 / 10.60 uVrms | 8.49 to 11.28 uVrms (slow_cold, 85 C) | noise |
 | input noise at tt (stretch) | at most 8 uVrms | 9.51 uVrms, missed | | noise |
-| wake-up, PD release to OUT within 5 mV | at most 2 us (stretch 1 us) | 0.225 us | 0.275 us (slow_cold), 0.75 us (fast_hot) | system |
-| recovery, closing to OUT within 20 mV | at most 1.5 us | 0.035 us | 0.010 to 0.159 us (slow_cold); 0.035 us in each mismatch sample | system |
-| highest switch junction forward voltage | at most 0.3 V | 0.200 V (Ma drain) | 0.177 to 0.228 V (fast_hot) | system |
-| power-down current, clock running | at most 5 uA | -0.003 uA (the clock source supplies the difference); 0.002 uA with the clock stopped | 0.114 uA (fast_hot) | powerdown |
-| active power, both supplies | at most 12 mW | 8.34 mW | | system |
+| wake-up, PD release to OUT within 5 mV | at most 2 us (stretch 1 us) | 0.225 us | 0.275 us (slow_cold), 0.85 us (fast_hot) | system |
+| recovery, closing to OUT within 20 mV | at most 1.5 us | 0.034 us | 0.010 to 0.108 us (slow_cold); 0.034 us in each mismatch sample | system |
+| highest switch junction forward voltage | at most 0.3 V | 0.124 V (Ma drain) | 0.108 to 0.142 V (fast_hot) | system |
+| power-down current, clock running | at most 5 uA | 1.74 uA; 0.002 uA with the clock stopped | 1.45 to 3.28 uA (fast_hot) | powerdown |
+| active power, both supplies | at most 12 mW | 8.30 mW | | system |
 | phase margin, 20 dB code | at least 55 deg | 75.6 / 75.5 deg | 73.1 deg (fast_hot, 85 C) to 76.1 deg | loop |
 | phase margin in reset, 32 dB code | at least 45 deg | 81.2 / 82.1 deg | 74.7 deg (slow_cold, 0 C) to 82.1 deg | loop |
 | buffer loop phase margin into 2 pF | at least 45 deg | 60.0 / 60.6 deg | 56.7 deg (fast_hot, 0 C) to 63.6 deg | buffer_loop |
 | beta multiplier start-up | at most 1 us | 0.029 us | 0.023 to 0.038 us (slow_cold) | startup |
-| vcm against its final value when fast falls (project row) | within 5 mV | -0.21 mV | -0.55 mV (slow_cold) | system |
+| model bandwidth against the transistors | within 10% | -0.90% | -1.40% (slow_cold) to -0.47% | model |
+| sequencer bench failures, unknown outputs after PD | none | 0, 0 | | sequencer |
+| setup / hold slack of the routed sequencer, 5% derate | at least 0 ns | | 0.49 / 0.56 ns (slow), 3.48 / 0.10 ns (fast), no route violation | flow |
+| TX_EN in power-down: pair's gate during the burst, junctions (project rows) | under 1 V, under 0.3 V | 0.016 V, 0.216 V | 0.020 V, 0.246 V (fast_hot); the same with the clock stopped | powerdown_transmit |
+| gain code changed while listening: output move, then 20 dB error (project rows) | 5 mV, within 0.5 dB | 0.53 mV, +0.21 dB | 3.34 mV (fast_hot), +0.20 to +0.22 dB | gain_change |
+| vcm against its final value when fast falls (project row) | within 5 mV | -0.24 mV | -0.54 mV (slow_cold) | system |
 | state durations against the RTL (project row) | no difference | 0 | 0 | system |
 | TX_EN during BIAS: vcm, READY, state durations (project rows) | within 5 mV, READY, no difference | met | met at every corner | early_transmit |
-| spread of the listening DC level at the ADC, ten samples (project row) | sigma at most 10 mV | 5.38 mV (354 to 371 mV) | | system |
+| spread of the listening DC level at the ADC, ten samples (project row) | sigma at most 10 mV | 4.55 mV (365 to 378 mV) | | system |
 
-At fast_hot the output settles within 0.3 us of PD release, jumps by about 4 mV on the ADC's
-sample as the reset releases (1.7 mV by 150 to 350 ns later, the printed reset_step_mv) and is
-back within 5 mV of its settled value at 0.75 us, read from that run's waveform. The ten
-mismatch samples print VCM 0.856 to 0.871 V and supply current 4.44 to 4.71 mA. The reset's
-release steps the output by 1.7 to 3.6 mV (reset_step_mv) at the corners and in the samples,
-within the 5 mV of the plan's budget. The crossings of the ranges (ff at 1.62 V and 85 C, ss and ff with the
-passives the other way) meet every row on each block's shortest bench; their note has the
-figures.
+At fast_hot the output settles within 0.3 us of PD release, and the reset's release moves it to
+near the edge of the 5 mV band, so the wake-up reads 0.85 us there. The ten mismatch samples print
+VCM 0.865 to 0.879 V and supply current 4.54 to 4.78 mA, and the reset's release steps the output
+by 3.6 to 5.1 mV (reset_step_mv) in them. The spread of the ADC's DC level follows VCM's. An
+earlier clean-clone run on f3078a8, whose sequencer had 20 transistors fewer, drew other
+mismatch samples and gave 9.32 mV sigma, so the ten-sample figure itself varies by about a
+factor of two.
 
-The same clean-clone run took 40 minutes 46 seconds on the 8 cores, against the 30 it should
-take. Its slowest single run is mismatch sample 1 of the whole-circuit bench (1222 s); the
-thirteen whole-circuit runs take 1075 to 1222 s each.
+The same clean-clone run took 35 minutes 19 seconds on the 8 cores, against the 30 it should
+take. The thirteen whole-circuit runs take 895 to 975 s of analysis each and set its length, two
+after another on each core.
 
 ## Use
 

@@ -261,3 +261,20 @@ vcm, junctions and the 20 dB echo within 0.13 ns, 0.05 mV, 0.1 mV and 0.003 dB).
 runs the sequencer now caps the step at 1 ns with trtol=1. The analysis times above come from runs
 that shared the machine with three to five others, so they compare within a row only roughly; the
 iteration counts fall by a third.
+
+## The second clock gate
+
+The clean-clone CI on f3078a8 took 29 minutes 16 seconds with the 1 ns cap, but its power-down row
+failed (6.7 uA at fast_hot, see the note on the sequencer's design). With the synchronisers behind
+a second gating cell (4fb7618) the row holds, and the whole-circuit run at tt took 139347
+iterations over 34667 points against 110686 over 31312, so the clean-clone CI took 35 minutes 19
+seconds. Two tries to win the quarter back, at tt on the machine's spare cores:
+
+| system bench at tt | iterations | points | figures |
+|---|---|---|---|
+| trtol=2 | 131888 | 26803 | as at trtol=1 within 0.4 mV and 0.001 dB |
+| both gates as sky130_fd_sc_hd__dlclkp_4 | 144566 | 35120 | as at trtol=1 |
+| a 2 ns cap with trtol=1 (on f3078a8's sequencer) | 101306 | 26944 | echo gain 0.044 dB lower |
+
+None was kept. The power-down bench moved to the 1 ns cap with trtol=1 as well, which read
+3.245 uA at fast_hot against 3.275 uA at 0.2 ns in about two thirds of the time.
