@@ -178,17 +178,17 @@ L2 to L6 and L11 to L13 are answered by the sequencer's repairs.
      - The whole CI takes 52 minutes against 30, and one mismatch sample of the whole-circuit bench
        28 minutes.
      - high
-     - The sequencer netlist carries junction areas and a wire load on every net. No step cap above
-       0.2 ns kept Newton converging after the clock edges, so the cap stays (Gear at 0.5 ns gave
-       as many time points over the whole run). The gain bench's open-loop sweep moved to the
-       ``ota_gain`` bench (823 s to 16 s a run), and the power-down run with the clock stopped lets
-       the step grow. The drawn cells are simulated from an extraction with their fingers merged,
-       not one device per finger.
-     - The clean-clone CI run on cb36b6b took 40 minutes 46 seconds; its slowest run is a
-       whole-circuit mismatch sample (1222 s). With the switch's and the buffer's kit diodes made
-       capacitors, the whole-circuit runs went from 1637 to 2317 s to 1075 to 1222 s each. A
-       larger cap with sharper clock edges and ngspice's device bypass were tried and not kept
-       (see the note on the whole-circuit time step). Not met: listed as system_runtime.
+     - The sequencer netlist carries junction areas and a wire load on every net, and the kit's
+       well diodes of the switch and the buffer are their capacitance. Every bench that runs the
+       sequencer caps the step at 1 ns with trtol=1, which gives the 0.2 ns figures at every
+       corner with a third fewer iterations; without trtol=1 any cap above 0.2 ns let the
+       counter gain or lose counts. The gain bench's open-loop sweep moved to the ``ota_gain``
+       bench, and the drawn cells are simulated with their fingers merged. Device bypass, Gear, a
+       PWL clock and a 2 ns cap were tried and not kept (see the note on the whole-circuit time
+       step).
+     - The clean-clone CI run on f3078a8 took 29 minutes 16 seconds, but the second clock gate
+       that the power-down row then needed added a quarter to the whole-circuit runs' iterations,
+       and the run on 4fb7618 took 35 minutes 19 seconds. Not met: listed as system_runtime.
    * - L8
      - No schematic carries wire loads, and the OTA's and the bias's well diodes are given in m2,
        so those wells have no capacitance.
@@ -243,14 +243,13 @@ L2 to L6 and L11 to L13 are answered by the sequencer's repairs.
        Newton failures; the flip-flops' internal nodes float.
      - medium
      - The bias core is 16 times wider at 160 uA, which halved the spread of VCM and current over
-       the ten samples (see the note on vcm as an AC ground).
-       Junction areas and wire loads on the sequencer's cells did not change sample 6's Newton
-       failures (13.3 iterations a point over its first 1.5 us with and without them). With the
-       wider bias core and the kit's well diodes out, the ten samples take 1075 to 1222 s at
-       about 3.3 iterations a point in the clean-clone CI run on cb36b6b, with VCM 0.856 to
-       0.871 V and supply 4.44 to 4.71 mA.
-     - The ten ``system`` samples print ``vcm_v`` and ``supply_ma``; project rows
-       gain_32db_mismatch and output_dc_mismatch in the same samples.
+       the ten samples (see the note on vcm as an AC ground). Junction areas and wire loads on
+       the sequencer's cells did not change sample 6's Newton failures, and the wider bias core
+       brought it to the other samples' time.
+     - The ten ``system`` samples print ``vcm_v`` and ``supply_ma``: 0.865 to 0.879 V and 4.54 to
+       4.78 mA, each run 895 to 975 s of analysis, within 1.05 times their median, in the
+       clean-clone CI run on 4fb7618. Project rows gain_32db_mismatch and output_dc_mismatch in
+       the same samples.
 
 Wire loads of the drawn core
 ----------------------------

@@ -251,10 +251,15 @@ settles to) at the moment fast falls, because a frozen vcm error decays over mil
 checks the state durations of the sequencer on transistors, since a numerical upset of a
 flip-flop gives plausible but wrong waveforms.
 
+The benches that run the sequencer (system, early_transmit, powerdown, powerdown_transmit,
+gain_change) cap the step at 1 ns with `trtol=1`, which gives the figures of a 0.2 ns cap at every
+corner. With ngspice's default trtol any larger cap let the sequencer's counter lose or gain counts
+without an error (see the note on the whole-circuit time step).
+
 Both configurations set ngspice's gmin to 1e-15 S, because the default 1e-12 S across every
-junction moves inn, which only the pseudo-resistor holds. The three benches that run the sequencer
-(system, early_transmit, powerdown) set it back to 1e-12 S with abstol at 100 pA in their control
-section, because at 1e-15 they stopped at slow_cold (see the note on gmin in the sequencer's
+junction moves inn, which only the pseudo-resistor holds. The benches that run the sequencer set
+it back to 1e-12 S with abstol at 100 pA in their control section, because at 1e-15 they stopped
+at slow_cold (see the note on gmin in the sequencer's
 transients). Every well junction (the OTA's, the bias's, the T/R switch's and the buffer's) is
 simulated as its capacitance at bias, because the kit's well diodes stop ngspice's transients
 (see the note on the well diode); the system bench reads their forward voltage from the nodes.
