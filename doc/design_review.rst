@@ -188,7 +188,8 @@ L2 to L6 and L11 to L13 are answered by the sequencer's repairs.
        step).
      - The clean-clone CI run on f3078a8 took 29 minutes 16 seconds, but the second clock gate
        that the power-down row then needed added a quarter to the whole-circuit runs' iterations,
-       and the run on 4fb7618 took 35 minutes 19 seconds. Not met: listed as system_runtime.
+       and the runs on 4fb7618 and 9b43285 took 35 minutes 19 and 14 seconds. Not met: listed as
+       system_runtime.
    * - L8
      - No schematic carries wire loads, and the OTA's and the bias's well diodes are given in m2,
        so those wells have no capacitance.
@@ -246,9 +247,9 @@ L2 to L6 and L11 to L13 are answered by the sequencer's repairs.
        the ten samples (see the note on vcm as an AC ground). Junction areas and wire loads on
        the sequencer's cells did not change sample 6's Newton failures, and the wider bias core
        brought it to the other samples' time.
-     - The ten ``system`` samples print ``vcm_v`` and ``supply_ma``: 0.865 to 0.879 V and 4.54 to
-       4.78 mA, each run 895 to 975 s of analysis, within 1.05 times their median, in the
-       clean-clone CI run on 4fb7618. Project rows gain_32db_mismatch and output_dc_mismatch in
+     - The ten ``system`` samples print ``vcm_v`` and ``supply_ma``: 0.865 to 0.879 V and 4.53 to
+       4.78 mA, each run 739 to 860 s of analysis, within 1.1 times their median, in the
+       clean-clone CI run on 9b43285. Project rows gain_32db_mismatch and output_dc_mismatch in
        the same samples.
 
 Wire loads of the drawn core

@@ -33,8 +33,8 @@ OTA-gain stretch are missed. `doc/datasheet.md` is the datasheet.
 
 Figures on the extracted core (OTA, capacitor bank, reset switch from `make pex`) with the other
 blocks as schematics carrying estimated wire loads, and the sequencer as the kit's cells on
-transistors. They come from the clean-clone run of `.ci/run` on commit 4fb7618 (23 December),
-which ends SIGNOFF PASS for both `signoff/areta.toml` and `signoff/preamp_core.toml`. signoff
+transistors. They come from the clean-clone run of `.ci/run` on commit 9b43285, which ends
+SIGNOFF PASS for both `signoff/areta.toml` and `signoff/preamp_core.toml`. signoff
 labels every figure of `signoff/areta.toml` "on the schematic" although its run folders hold the
 extracted cells (listed as extracted_label). The model's figures are in the Model section, and
 `doc/datasheet.md` has every row at every corner.
@@ -51,7 +51,7 @@ extracted cells (listed as extracted_label). The model's figures are in the Mode
 | wake-up, PD release to OUT within 5 mV | at most 2 us (stretch 1 us) | 0.225 us | 0.275 us (slow_cold), 0.85 us (fast_hot) | system |
 | recovery, closing to OUT within 20 mV | at most 1.5 us | 0.034 us | 0.010 to 0.108 us (slow_cold); 0.034 us in each mismatch sample | system |
 | highest switch junction forward voltage | at most 0.3 V | 0.124 V (Ma drain) | 0.108 to 0.142 V (fast_hot) | system |
-| power-down current, clock running | at most 5 uA | 1.74 uA; 0.002 uA with the clock stopped | 1.45 to 3.28 uA (fast_hot) | powerdown |
+| power-down current, clock running | at most 5 uA | 1.74 uA; 0.002 uA with the clock stopped | 1.43 to 3.25 uA (fast_hot) | powerdown |
 | active power, both supplies | at most 12 mW | 8.30 mW | | system |
 | phase margin, 20 dB code | at least 55 deg | 75.6 / 75.5 deg | 73.1 deg (fast_hot, 85 C) to 76.1 deg | loop |
 | phase margin in reset, 32 dB code | at least 45 deg | 81.2 / 82.1 deg | 74.7 deg (slow_cold, 0 C) to 82.1 deg | loop |
@@ -61,11 +61,11 @@ extracted cells (listed as extracted_label). The model's figures are in the Mode
 | sequencer bench failures, unknown outputs after PD | none | 0, 0 | | sequencer |
 | setup / hold slack of the routed sequencer, 5% derate | at least 0 ns | | 0.49 / 0.56 ns (slow), 3.48 / 0.10 ns (fast), no route violation | flow |
 | TX_EN in power-down: pair's gate during the burst, junctions (project rows) | under 1 V, under 0.3 V | 0.016 V, 0.216 V | 0.020 V, 0.246 V (fast_hot); the same with the clock stopped | powerdown_transmit |
-| gain code changed while listening: output move, then 20 dB error (project rows) | 5 mV, within 0.5 dB | 0.53 mV, +0.21 dB | 3.34 mV (fast_hot), +0.20 to +0.22 dB | gain_change |
+| gain code changed while listening: output move, then 20 dB error (project rows) | 5 mV, within 0.5 dB | 0.51 mV, +0.21 dB | 3.36 mV (fast_hot), +0.20 to +0.22 dB | gain_change |
 | vcm against its final value when fast falls (project row) | within 5 mV | -0.24 mV | -0.54 mV (slow_cold) | system |
 | state durations against the RTL (project row) | no difference | 0 | 0 | system |
 | TX_EN during BIAS: vcm, READY, state durations (project rows) | within 5 mV, READY, no difference | met | met at every corner | early_transmit |
-| spread of the listening DC level at the ADC, ten samples (project row) | sigma at most 10 mV | 4.55 mV (365 to 378 mV) | | system |
+| spread of the listening DC level at the ADC, ten samples (project row) | sigma at most 10 mV | 4.56 mV (365 to 378 mV) | | system |
 
 At fast_hot the output settles within 0.3 us of PD release, and the reset's release moves it to
 near the edge of the 5 mV band, so the wake-up reads 0.85 us there. The ten mismatch samples print
@@ -75,8 +75,8 @@ earlier clean-clone run on f3078a8, whose sequencer had 20 transistors fewer, dr
 mismatch samples and gave 9.32 mV sigma, so the ten-sample figure itself varies by about a
 factor of two.
 
-The same clean-clone run took 35 minutes 19 seconds on the 8 cores, against the 30 it should
-take. The thirteen whole-circuit runs take 895 to 975 s of analysis each and set its length, two
+The same clean-clone run took 35 minutes 14 seconds on the 8 cores, against the 30 it should
+take. The thirteen whole-circuit runs take 739 to 860 s of analysis each and set its length, two
 after another on each core.
 
 ## Use
