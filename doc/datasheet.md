@@ -168,6 +168,16 @@ phase across a clock edge) are in the records of `make variants`.
 
 ![wake-up and recovery at tt](transients.png)
 
+## Echo records
+
+The Python model (`scripts/areta_model.py`), with its parameters taken from block runs at tt,
+gives A-line records of point reflectors from 1 to 15 cm in soft tissue at 10 MHz (`make aline`).
+With 10 mV echoes at 1 cm, the echo SNR falls to 0 dB at about 4.4 cm at every code, because the
+input-referred noise does not change with the code. The 32 dB and 26 dB codes clip at the output
+for the nearest reflectors.
+
+![echo SNR against depth, from the model](aline.png)
+
 ## Layout
 
 The OTA, the capacitor bank and the reset switch are drawn. The OTA's input pair is
