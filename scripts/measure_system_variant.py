@@ -6,15 +6,15 @@ import sys
 
 import numpy as np
 
-from measure_system import (CLOCK_PERIOD, RECOVERY_TOLERANCE, RECOVERY_WINDOW, SIGNALS, first_crossing,
-                            junction_forward, sample_instants, settling_time, value_at, window_mean)
+from measure_early_transmit import listening_spread, recovery_sequence
+from measure_system import (RECOVERY_TOLERANCE, RECOVERY_WINDOW, SIGNALS, first_crossing, junction_forward,
+                            sample_instants, settling_time, value_at, window_mean)
 from waveform import MeasurementError, read_table, report
 
 VARIANT_SIGNALS = {key: name for key, name in SIGNALS.items() if key not in ("vcm", "vcm_ref")}
 VARIANT_SIGNALS["bias_en"] = "xdut.bias_en"
 BURST_LEAD = 100e-9
 PRE_TRANSMIT = 300e-9
-SPREAD_WINDOW = 1e-6
 SUPPLY_WINDOW = 0.5e-6
 
 
@@ -45,13 +45,9 @@ def measure(waves):
         return figures
 
     # the recovery sequence
-    closing = first_crossing(time, waves["sw_g"], 0.5 * vdd5, rising=True, after=tx_en_fall, what="pair closing")
-    fast_fall = first_crossing(time, waves["fast"], logic, rising=False, after=closing, what="fast falling")
-    release = first_crossing(time, waves["rst"], logic, rising=False, after=fast_fall, what="reset release")
+    closing, _, release, sequence = recovery_sequence(waves, tx_en_fall, logic, vdd5)
     figures["closing_after_burst_ns"] = (closing - tx_en_fall) * 1e9
-    figures["return_cycles"] = round((fast_fall - closing) / CLOCK_PERIOD, 2)
-    figures["release_unclamp_cycles"] = round((release - fast_fall) / CLOCK_PERIOD, 2)
-    figures["sequence_errors"] = (round(figures["return_cycles"]) != 24) + (round(figures["release_unclamp_cycles"]) != 9)
+    figures.update(sequence)
     figures["ready_at_end"] = 1.0 if waves["ready"][-1] > logic else 0.0
     figures["rx_at_release_mv"] = value_at(time, waves["rx"], release) * 1e3
 
@@ -63,10 +59,7 @@ def measure(waves):
         before = window_mean(instants, samples, tx_en_rise - PRE_TRANSMIT, tx_en_rise, "pre-transmit")
         figures["recovery_us"] = settling_time(instants, samples, closing, time[-1], before, RECOVERY_TOLERANCE) * 1e6
     else:
-        tail = instants > instants[-1] - SPREAD_WINDOW
-        if instants[-1] - release < SPREAD_WINDOW or np.count_nonzero(tail) < 4:
-            raise MeasurementError("less than 1 us of listening after the reset release")
-        figures["out_spread_mv"] = float(np.ptp(samples[tail])) * 1e3
+        figures["out_spread_mv"] = listening_spread(instants, samples, release)
     return figures
 
 
