@@ -49,8 +49,8 @@ option interp
 set wr_singlescale
 set wr_vecnames
 * gmin back at its default and abstol at 100 pA, kept as in the system bench (see the note on gmin
-* in the sequencer's transients).
-option gmin=1e-12 abstol=1e-10 trtol=1
+* in the sequencer's transients). KLU and vntol=1e-5 as in the system bench.
+option gmin=1e-12 abstol=1e-10 trtol=1 vntol=1e-5 klu
 run
 rusage traniter tranpoints rejected time
 let idd = -i(vdd)

@@ -43,7 +43,7 @@ option interp
 set wr_singlescale
 set wr_vecnames
 * as in the whole-circuit bench
-option gmin=1e-12 abstol=1e-10 trtol=1
+option gmin=1e-12 abstol=1e-10 trtol=1 vntol=1e-5 klu
 run
 rusage traniter tranpoints rejected time
 wrdata gain_change.txt v(out) v(xadc.hold) v(tx) v(clk) v(pd) v(tx_en) v(g0) v(g1) xdut.gl0 xdut.gl1 xdut.rst v(vdd) v(vdd5)

@@ -33,9 +33,10 @@ set num_threads=1
 * in the sequencer's transients). 1e-12 S across every junction adds at most a few nA to the
 * supply current (about 1500 junctions, 1.8 V at most), and the 100 pA tolerance is a residual at
 * the supply nodes far below the 5 uA limit.
-option gmin=1e-12 abstol=1e-10 trtol=1
+option gmin=1e-12 abstol=1e-10 trtol=1 vntol=1e-5 klu
 * step capped at 1 ns with trtol=1, as in the whole-circuit bench. At fast_hot the average read
-* 3.245 uA against 3.275 uA at a 0.2 ns cap
+* 3.245 uA against 3.275 uA at a 0.2 ns cap, and 3.292 uA with KLU and vntol=1e-5 (the solver and
+* Newton's test of the whole-circuit bench), which take about half the time
 tran 1n 2u 0 1n
 rusage traniter tranpoints rejected time
 meas tran vdd_avg avg i(vdd) from=1u to=2u

@@ -57,7 +57,7 @@ option interp
 set wr_singlescale
 set wr_vecnames
 * as in the whole-circuit bench
-option gmin=1e-12 abstol=1e-10 trtol=1
+option gmin=1e-12 abstol=1e-10 trtol=1 vntol=1e-5 klu
 run
 rusage traniter tranpoints rejected time
 wrdata powerdown_transmit.txt v(tx_en) v(vdd) v(vdd5) v(tx_run) xrun.xrx.rx xrun.xrx.xsw.s xrun.sw_g v(tx_stop) xstop.xrx.rx xstop.xrx.xsw.s xstop.sw_g

@@ -54,7 +54,7 @@ option interp
 set wr_singlescale
 set wr_vecnames
 * as in the whole-circuit bench
-option gmin=1e-12 abstol=1e-10 trtol=1
+option gmin=1e-12 abstol=1e-10 trtol=1 vntol=1e-5 klu
 run
 rusage traniter tranpoints rejected time
 let idd = -i(vdd)

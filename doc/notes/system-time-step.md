@@ -278,3 +278,56 @@ seconds. Two tries to win the quarter back, at tt on the machine's spare cores:
 
 None was kept. The power-down bench moved to the 1 ns cap with trtol=1 as well, which read
 3.245 uA at fast_hot against 3.275 uA at 0.2 ns in about two thirds of the time.
+
+## Where the time goes, and the KLU solver
+
+ngspice's own accounting (`rusage all`) of the deck's first 0.8 us at tt: 6383 equations, most of
+them the sequencer's transistors and their internal nodes, and of 61 s of analysis 40.6 s loading
+the devices, 10.2 s factoring the matrix and 4.9 s solving it. Without interpolation the deck's
+time points, written out, show the clock setting them: about 2.5 points a nanosecond while the
+sequencer listens (62 a clock period), 3 to 3.6 around the transmit and in BIAS and SETTLE. After
+each corner of the clock's edges the step restarts at about 5 ps and doubles, the 1 ns ramps take
+about seven points each, and the flat halves about ten at the 1 ns cap.
+
+Each setting below is a hand run of the whole-circuit deck at tt that `signoff sim` wrote, with
+the kit's ngspice init, four to eight runs sharing the machine:
+
+| setting | iterations | points | rejected | outcome |
+|---|---|---|---|---|
+| the deck (ngspice's default solver, 1 ns cap, trtol=1) | 138171 | 34574 | 6150 | |
+| `.save` of the written vectors only | 138171 | 34574 | 6150 | 1% less time, not kept |
+| `minbreak=1.5n`, so that no source corner is a breakpoint | 184554 | 35746 | | a third more iterations |
+| the clocks as smooth sources (tanh of a sine, 1 ns edges), no corners | 206492 | 36356 | | half as many again |
+| clock source resistance 1 kohm or 300 ohm instead of 50 ohm | 140835, 135643 | 35410, 33511 | 6294, 5181 | no faster |
+| clock edges of 0.5 ns or 2 ns instead of 1 ns | 144691, 153706 | 36795, 34868 | 5403, 6717 | more iterations |
+| `abstol=1e-9` | 139010 | 34673 | 6177 | no change |
+| `chgtol=1e-13` | 87320 | 20457 | 1465 | RETURN lasted 43.95 cycles: the counter lost state |
+| `chgtol=1e-12` | 69519 | 16222 | 42 | counts right, but the reset step read 2.56 mV against 4.45 mV and the output 1.65 mV lower |
+| `vntol=1e-5` | 132358 | 34502 | 6082 | figures within 0.01 mV |
+| KLU | 138039 | 34472 | 6121 | figures within 0.05 mV; factoring 5.9 s and solving 1.7 s on the 0.8 us piece |
+
+The charge tolerance is the truncation test of the small charges, the flip-flops' internal nodes
+and the reset switch's channel, so loosening it trades the very figures this bench is for. KLU
+changes no time point: it factors the same matrix faster. vntol, the voltage tolerance of Newton's
+test, only matters for nodes within about 10 mV of ground, where reltol's share is smaller. Every
+bench that runs the sequencer now sets `vntol=1e-5 klu` beside trtol=1 (the tool notes say KLU
+doubled this bench's iterations; on this deck it did not, listed as klu_iterations). `.noise`
+is not run with KLU anywhere.
+
+Three runs each in turn of the deck cut at 1.5 us (PD release, BIAS, SETTLE and 0.75 us of
+listening), as whole processes: 83.4 s with KLU and vntol against 122.4 s without (medians;
+ratio 0.69, from 0.55 to 0.77 pair by pair).
+
+With KLU and vntol, by `signoff sim signoff/areta.toml BENCH --samples 0 -j 3` in a worktree,
+against the clean-clone CI run on 9b43285 (which ran eight at a time; these ran six to nine at a
+time, so the seconds compare only roughly):
+
+| bench and corner | iterations and analysis, CI on 9b43285 | with KLU and vntol | figures with KLU and vntol against the CI run |
+|---|---|---|---|
+| system tt | 138791, 836 s | 133309, 469 s | echo gain 31.870 dB (31.870), output DC 369.46 mV (369.53), reset step 4.37 mV (4.44), recovery 0.0344 us (0.0344), wake-up 0.225 us, junction 0.1237 V (0.1238), every state duration right |
+| system slow_cold | 141006, 739 s | 134957, 461 s | 31.672 dB (31.672), 323.80 mV (323.85), 3.19 mV (3.23), 0.1081 us (0.1081), 0.275 us, 0.1075 V (0.1075), durations right |
+| system fast_hot | 153150, 851 s | 148073, 534 s | 32.002 dB (32.003), 460.46 mV (460.45), 2.74 mV (2.73), 0.0100 us (0.0100), 0.85 us, 0.1421 V (0.1423), durations right |
+| early_transmit tt, slow_cold, fast_hot | 63540 to 68963, 337 to 461 s | 61273 to 66936, 233 to 246 s | vcm -0.239, -0.214, -0.134 mV (-0.233, -0.212, -0.133), READY and durations right |
+| powerdown_transmit | 17894 to 18710, 295 to 349 s | 16972 to 18324, 145 to 163 s | gate 0.016, 0.014, 0.020 V and junctions 0.216, 0.193, 0.246 V, as in the CI run to the printed digits |
+| gain_change | 60052 to 63189, 366 to 410 s | 57945 to 61951, 195 to 235 s | step 0.53, 0.46, 3.35 mV (0.51, 0.46, 3.36), 20 dB error +0.206, +0.197, +0.218 dB (+0.206, +0.197, +0.218) |
+| powerdown (both transients) | 44552 to 46434, 260 to 291 s | 42390 to 45360, 140 to 167 s | 1.735, 1.427, 3.292 uA (1.743, 1.429, 3.247) |
