@@ -28,6 +28,8 @@ vtx_en tx_en_src 0 pwl(0 0 1612.5n 0 1613.5n {vdd} 1912.5n {vdd} 1913.5n 0)
 rtx_en tx_en_src tx_en 50
 
 * TRANSDUCER AND ECHO
+* fitted over five periods, from 0.2 us after the echo starts to the end of the run; seven periods
+* to 4 us gave the same gain within 0.0005 dB
 xtransducer tx echo transducer
 vecho echo 0 sin(0 6m 10meg 3.1u)
 
@@ -36,7 +38,7 @@ xdut tx out clk pd tx_en g1 g0 ready vdd vdd5 0 areta
 xadc out clk clkb vdd 0 adc_sampler
 
 * step capped at 1 ns with trtol=1, as in the whole-circuit bench
-.tran 1n 4u 0 1n
+.tran 1n 3.8u 0 1n
 .control
 set num_threads=1
 option interp

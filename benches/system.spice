@@ -34,6 +34,8 @@ spulse pulse_out tx pulse_on 0 pulser_switch
 .model pulser_switch sw vt=0.5 vh=0.1 ron=1m roff=1e12
 
 * TRANSDUCER AND ECHO
+* The echo starts 3 us after the pair closes and is fitted over six periods, from 0.4 us after its
+* start to the end of the run; nine periods to 10.55 us gave the same gain within 0.0002 dB.
 xtransducer tx echo transducer
 vecho echo 0 sin(0 6m 10meg 9.25u)
 
@@ -45,7 +47,7 @@ xadc out clk clkb vdd 0 adc_sampler
 * 0.5 ns or 1 ns let the sequencer's counter gain or lose counts without any error from the
 * simulator. At trtol=1 the truncation error follows the flip-flops' switching, and every figure
 * agrees with a 0.2 ns cap within 0.3 mV and 0.01 dB at each corner, in two thirds of the time.
-.tran 1n 10.55u 0 1n
+.tran 1n 10.25u 0 1n
 .control
 set num_threads=1
 option interp

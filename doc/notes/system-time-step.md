@@ -331,3 +331,25 @@ time, so the seconds compare only roughly):
 | powerdown_transmit | 17894 to 18710, 295 to 349 s | 16972 to 18324, 145 to 163 s | gate 0.016, 0.014, 0.020 V and junctions 0.216, 0.193, 0.246 V, as in the CI run to the printed digits |
 | gain_change | 60052 to 63189, 366 to 410 s | 57945 to 61951, 195 to 235 s | step 0.53, 0.46, 3.35 mV (0.51, 0.46, 3.36), 20 dB error +0.206, +0.197, +0.218 dB (+0.206, +0.197, +0.218) |
 | powerdown (both transients) | 44552 to 46434, 260 to 291 s | 42390 to 45360, 140 to 167 s | 1.735, 1.427, 3.292 uA (1.743, 1.429, 3.247) |
+
+The clean-clone CI run on e94a4ff, with KLU and vntol on every bench that runs the sequencer, took
+30 minutes 37 seconds (35 minutes 14 seconds on 9b43285) and ended SIGNOFF PASS on both
+configurations. Its whole-circuit runs took 681 to 850 s each, no faster than on 9b43285 although
+they had the iterations of the runs above. Eight of them at a time took 753 to 850 s there,
+against 606 to 663 s for the tt run and seven mismatch samples eight at a time (`signoff sim
+signoff/areta.toml system --corner tt`) about an hour before, so the same work ran about a
+quarter slower during the CI run. Its last run to finish was the gain-change bench at fast_hot, which started
+when the early-transmit run at fast_hot ended, after the power-down and flow runs on the cores
+that the second wave of mismatch samples left free.
+
+Two cuts at the ends of runs followed, each measured first on the CI run's own waveforms cut short:
+
+| bench | end | fit of the echo | figures against the full run at tt, slow_cold, fast_hot |
+|---|---|---|---|
+| system | 10.25 us against 10.55 us | six periods against nine | echo gain within 0.0002 dB (also in samples 1 and 6), every other figure the same |
+| gain_change | 3.8 us against 4 us | five periods against seven | 20 dB error within 0.0005 dB, every other figure the same |
+
+The power-down bench's average was not shortened: at fast_hot its current still rises by 0.2% every
+half microsecond (3.209 uA over 0.25 to 0.75 us, 3.268 over 0.5 to 1 us, 3.292 over 1 to 2 us), so
+an earlier window would read lower than the settled value. Synthesis for area (ABC's `map -a`, or a
+delay target of 50 ns) gave 1068 and 1056 transistors against 1056, so the sequencer netlist stays.
