@@ -112,7 +112,7 @@ variants: all
 	exit $$status
 
 # DATASHEET PLOTS
-# from runs at tt; the whole-circuit run takes about a quarter of an hour
+# from runs at tt; the whole-circuit run takes about ten minutes
 plots: all
 	$(SWEEPS) matrix --corner tt --samples 0 -j $(SWEEP_CORES) --at code=0,1,2,3 --out build/plots/matrix
 	signoff sim signoff/areta.toml noise --corner tt --samples 0 --out build/plots/noise

@@ -183,12 +183,17 @@ L2 to L6 and L11 to L13 are answered by the sequencer's repairs.
        sequencer caps the step at 1 ns with trtol=1, which gives the 0.2 ns figures at every
        corner with a third fewer iterations; without trtol=1 any cap above 0.2 ns let the
        counter gain or lose counts. The gain bench's open-loop sweep moved to the ``ota_gain``
-       bench, and the drawn cells are simulated with their fingers merged. Device bypass, Gear, a
-       PWL clock and a 2 ns cap were tried and not kept (see the note on the whole-circuit time
-       step).
+       bench, and the drawn cells are simulated with their fingers merged. Those benches also
+       select the KLU solver and vntol=1e-5, with the same time points and about 30% less time
+       (0.69 of it in three runs each in turn), and the whole-circuit and gain-change runs end
+       after six and five echo periods. Device bypass, Gear, a PWL clock, a 2 ns cap, clocks
+       without corner points and a looser charge tolerance were tried and not kept (see the note
+       on the whole-circuit time step).
      - The clean-clone CI run on f3078a8 took 29 minutes 16 seconds, but the second clock gate
        that the power-down row then needed added a quarter to the whole-circuit runs' iterations,
-       and the runs on 4fb7618 and 9b43285 took 35 minutes 19 and 14 seconds. Not met: listed as
+       and the runs on 4fb7618 and 9b43285 took 35 minutes 19 and 14 seconds. With KLU, the runs
+       on e94a4ff and cdc9e05 took 30 minutes 37 seconds and 33 minutes 13 seconds, the second
+       on a machine that ran the same runs 17% to 24% slower. Not met: listed as
        system_runtime.
    * - L8
      - No schematic carries wire loads, and the OTA's and the bias's well diodes are given in m2,
@@ -248,8 +253,8 @@ L2 to L6 and L11 to L13 are answered by the sequencer's repairs.
        the sequencer's cells did not change sample 6's Newton failures, and the wider bias core
        brought it to the other samples' time.
      - The ten ``system`` samples print ``vcm_v`` and ``supply_ma``: 0.865 to 0.879 V and 4.53 to
-       4.78 mA, each run 739 to 860 s of analysis, within 1.1 times their median, in the
-       clean-clone CI run on 9b43285. Project rows gain_32db_mismatch and output_dc_mismatch in
+       4.78 mA, each run 746 to 823 s of analysis, within 1.07 times their median, in the
+       clean-clone CI run on cdc9e05. Project rows gain_32db_mismatch and output_dc_mismatch in
        the same samples.
 
 Wire loads of the drawn core

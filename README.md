@@ -33,7 +33,7 @@ OTA-gain stretch are missed. `doc/datasheet.md` is the datasheet.
 
 Figures on the extracted core (OTA, capacitor bank, reset switch from `make pex`) with the other
 blocks as schematics carrying estimated wire loads, and the sequencer as the kit's cells on
-transistors. They come from the clean-clone run of `.ci/run` on commit 9b43285, which ends
+transistors. They come from the clean-clone run of `.ci/run` on commit cdc9e05, which ends
 SIGNOFF PASS for both `signoff/areta.toml` and `signoff/preamp_core.toml`. signoff
 labels every figure of `signoff/areta.toml` "on the schematic" although its run folders hold the
 extracted cells (listed as extracted_label). The model's figures are in the Model section, and
@@ -50,8 +50,8 @@ extracted cells (listed as extracted_label). The model's figures are in the Mode
 | input noise at tt (stretch) | at most 8 uVrms | 9.51 uVrms, missed | | noise |
 | wake-up, PD release to OUT within 5 mV | at most 2 us (stretch 1 us) | 0.225 us | 0.275 us (slow_cold), 0.85 us (fast_hot) | system |
 | recovery, closing to OUT within 20 mV | at most 1.5 us | 0.034 us | 0.010 to 0.108 us (slow_cold); 0.034 us in each mismatch sample | system |
-| highest switch junction forward voltage | at most 0.3 V | 0.124 V (Ma drain) | 0.108 to 0.142 V (fast_hot) | system |
-| power-down current, clock running | at most 5 uA | 1.74 uA; 0.002 uA with the clock stopped | 1.43 to 3.25 uA (fast_hot) | powerdown |
+| highest switch junction forward voltage | at most 0.3 V | 0.124 V (Ma drain) | 0.107 to 0.142 V (fast_hot) | system |
+| power-down current, clock running | at most 5 uA | 1.74 uA; 0.002 uA with the clock stopped | 1.43 to 3.27 uA (fast_hot) | powerdown |
 | active power, both supplies | at most 12 mW | 8.30 mW | | system |
 | phase margin, 20 dB code | at least 55 deg | 75.6 / 75.5 deg | 73.1 deg (fast_hot, 85 C) to 76.1 deg | loop |
 | phase margin in reset, 32 dB code | at least 45 deg | 81.2 / 82.1 deg | 74.7 deg (slow_cold, 0 C) to 82.1 deg | loop |
@@ -65,19 +65,23 @@ extracted cells (listed as extracted_label). The model's figures are in the Mode
 | vcm against its final value when fast falls (project row) | within 5 mV | -0.24 mV | -0.54 mV (slow_cold) | system |
 | state durations against the RTL (project row) | no difference | 0 | 0 | system |
 | TX_EN during BIAS: vcm, READY, state durations (project rows) | within 5 mV, READY, no difference | met | met at every corner | early_transmit |
-| spread of the listening DC level at the ADC, ten samples (project row) | sigma at most 10 mV | 4.56 mV (365 to 378 mV) | | system |
+| spread of the listening DC level at the ADC, ten samples (project row) | sigma at most 10 mV | 4.58 mV (365 to 378 mV) | | system |
 
 At fast_hot the output settles within 0.3 us of PD release, and the reset's release moves it to
 near the edge of the 5 mV band, so the wake-up reads 0.85 us there. The ten mismatch samples print
-VCM 0.865 to 0.879 V and supply current 4.54 to 4.78 mA, and the reset's release steps the output
+VCM 0.865 to 0.879 V and supply current 4.53 to 4.78 mA, and the reset's release steps the output
 by 3.6 to 5.1 mV (reset_step_mv) in them. The spread of the ADC's DC level follows VCM's. An
 earlier clean-clone run on f3078a8, whose sequencer had 20 transistors fewer, drew other
 mismatch samples and gave 9.32 mV sigma, so the ten-sample figure itself varies by about a
 factor of two.
 
-The same clean-clone run took 35 minutes 14 seconds on the 8 cores, against the 30 it should
-take. The thirteen whole-circuit runs take 739 to 860 s of analysis each and set its length, two
-after another on each core.
+The same clean-clone run took 33 minutes 13 seconds on the 8 cores, against the 30 it should
+take. The thirteen whole-circuit runs took 717 to 874 s of analysis each, two after another on
+each core, and the other benches that run the sequencer filled the rest. The clean-clone run on
+e94a4ff, an hour before with the same solver settings, took 30 minutes 37 seconds; the same
+early-transmit runs took 17% to 24% longer in the later run at the same iterations. Alone on the
+machine, the whole-circuit bench at tt took 9 minutes 14 seconds (`make system` on 4c52aef, whose
+deck still ran to 10.55 us), against the 6 minutes it should take. Both are listed as system_runtime.
 
 ## Use
 

@@ -107,7 +107,7 @@ estimated from its on-resistance, because the kit's model of the 5 V device give
 
 <!-- rows: written by scripts/datasheet_table.py, do not edit -->
 
-Figures from the clean-clone run of `.ci/run` on commit 9b43285 (24 December), which ends SIGNOFF PASS.
+Figures from the clean-clone run of `.ci/run` on commit cdc9e05 (24 December), which ends SIGNOFF PASS.
 
 | row | limit | unit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
@@ -121,11 +121,11 @@ Figures from the clean-clone run of `.ci/run` on commit 9b43285 (24 December), w
 | noise_stretch | max 8 (stretch) | uVrms | 9.505 | - | - | transistors, extracted core |
 | wakeup | max 2 | us | 0.225 | 0.275 | 0.85 | transistors, extracted core |
 | wakeup_stretch | max 1 (stretch) | us | 0.225 | 0.275 | 0.85 | transistors, extracted core |
-| recovery | max 1.5 | us | 0.03443 | 0.1081 | 0.01004 | transistors, extracted core |
-| recovery_mismatch | max 1.5 | us | 0.03438 to 0.03445 (each of 10 samples) | - | - | transistors, extracted core |
-| switch_junctions | max 0.3 | V | 0.1238 | 0.1075 | 0.1423 | transistors, extracted core |
-| powerdown_current | max 5 | uA | 1.743 | 1.429 | 3.247 | transistors, extracted core |
-| active_power | max 12 | mW | 8.3 | - | - | transistors, extracted core |
+| recovery | max 1.5 | us | 0.03446 | 0.108 | 0.01005 | transistors, extracted core |
+| recovery_mismatch | max 1.5 | us | 0.03437 to 0.03446 (each of 10 samples) | - | - | transistors, extracted core |
+| switch_junctions | max 0.3 | V | 0.1239 | 0.1074 | 0.1417 | transistors, extracted core |
+| powerdown_current | max 5 | uA | 1.736 | 1.431 | 3.267 | transistors, extracted core |
+| active_power | max 12 | mW | 8.302 | - | - | transistors, extracted core |
 | phase_margin | min 55 | deg | 75.5 to 75.57 | 74.65 to 76.15 | 73.11 to 74.2 | transistors, extracted core |
 | reset_stability | min 45 | deg | 81.25 to 82.1 | 74.74 to 79.94 | 78.2 to 80.9 | transistors, extracted core |
 | buffer_stability | min 45 | deg | 60.05 to 60.61 | 63.48 to 63.6 | 56.69 to 58 | transistors, extracted core |
@@ -138,20 +138,20 @@ Figures from the clean-clone run of `.ci/run` on commit 9b43285 (24 December), w
 | flow_hold_slow | min 0 | ns | 0.556 | - | - | routed sequencer, OpenSTA |
 | flow_hold_fast | min 0 | ns | 0.098 | - | - | routed sequencer, OpenSTA |
 | flow_route | max 0 |  | 0 | - | - | routed sequencer, OpenSTA |
-| vcm_frozen | min -5, max 5 | mV | -0.2391 | -0.5363 | -0.1374 | transistors, extracted core |
+| vcm_frozen | min -5, max 5 | mV | -0.2393 | -0.5364 | -0.1232 | transistors, extracted core |
 | sequence_counts | max 0 |  | 0 | 0 | 0 | transistors, extracted core |
 | early_transmit_vcm | min 1 |  | 1 | 1 | 1 | transistors, extracted core |
 | early_transmit_ready | min 1 |  | 1 | 1 | 1 | transistors, extracted core |
 | early_transmit_sequence | max 0 |  | 0 | 0 | 0 | transistors, extracted core |
+| gain_change_step | max 5 | mV | 0.5083 | 0.4596 | 3.358 | transistors, extracted core |
+| gain_change_20db | min -0.5, max 0.5 | dB | 0.2064 | 0.197 | 0.218 | transistors, extracted core |
 | powerdown_transmit_gate | max 1 | V | 0.01603 | 0.01376 | 0.01998 | transistors, extracted core |
 | powerdown_transmit_gate_stopped | max 1 | V | 0.01603 | 0.01376 | 0.01998 | transistors, extracted core |
 | powerdown_transmit_junctions | max 0.3 | V | 0.2159 | 0.1929 | 0.2458 | transistors, extracted core |
 | powerdown_transmit_junctions_stopped | max 0.3 | V | 0.2159 | 0.1929 | 0.2458 | transistors, extracted core |
 | powerdown_transmit_closed | min 1 |  | 1 | 1 | 1 | transistors, extracted core |
-| gain_change_step | max 5 | mV | 0.5124 | 0.4597 | 3.357 | transistors, extracted core |
-| gain_change_20db | min -0.5, max 0.5 | dB | 0.2061 | 0.1967 | 0.2184 | transistors, extracted core |
 | gain_32db_mismatch | min -0.5, max 0.5 | dB | 0.005065 to 0.0603 (each of 10 samples) | - | - | transistors, extracted core |
-| output_dc_mismatch | max 10 (sigma) | mV | 4.559 (sigma of 10 samples) | - | - | transistors, extracted core |
+| output_dc_mismatch | max 10 (sigma) | mV | 4.583 (sigma of 10 samples) | - | - | transistors, extracted core |
 | ota_dc_gain | min 66 (stretch) | dB | 64.72 to 66.03 | 62.86 to 65.08 | 65.92 to 66.22 | transistors, extracted core |
 | model_gain_22p5db | min -0.5, max 0.5 | dB | 0.2425 | 0.2242 | 0.2558 | model, parameters from block runs |
 | model_noise | max 15 | uVrms | 9.577 | 9.541 | 10.08 | model, parameters from block runs |
