@@ -358,6 +358,6 @@ The clean-clone CI run on cdc9e05, with both cuts, took 33 minutes 13 seconds an
 PASS on both configurations. It ran the same work slower than the run on e94a4ff: the
 early-transmit runs, whose deck did not change, took 366 to 421 s at 61325 to 67437 iterations
 there against 296 to 354 s at 61405 to 66847 on e94a4ff, and the whole-circuit runs 717 to 874 s at
-129464 to 145320 iterations against 681 to 850 s at 132961 to 147350. The whole CI is therefore
+128368 to 145320 iterations against 681 to 850 s at 130961 to 147350. The whole CI is therefore
 30 to 33 minutes on this machine as it now runs, still over its 30 minutes, and stays listed as
 system_runtime together with the whole-circuit bench's 9 minutes 14 seconds alone at tt.
