@@ -36,7 +36,7 @@ set num_threads=1
 option gmin=1e-12 abstol=1e-10 trtol=1 vntol=1e-5 klu
 * step capped at 1 ns with trtol=1, as in the whole-circuit bench. At fast_hot the average read
 * 3.245 uA against 3.275 uA at a 0.2 ns cap, and 3.292 uA with KLU and vntol=1e-5 (the solver and
-* Newton's test of the whole-circuit bench), which take about half the time
+* Newton's test of the whole-circuit bench), with the same time points in less time
 tran 1n 2u 0 1n
 rusage traniter tranpoints rejected time
 meas tran vdd_avg avg i(vdd) from=1u to=2u

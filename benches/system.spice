@@ -58,10 +58,10 @@ set wr_vecnames
 * capacitors, and the options stay because the signed figures were made with them (see the note on
 * gmin in the sequencer's transients). A few pA of leakage into inn moves the output through C_F
 * by under 0.1 mV over this run.
-* KLU factors the matrix, about 6400 equations that are mostly the sequencer's, in under half the
-* time of the default solver, with the same time points; vntol=1e-5 loosens Newton's test only for
-* nodes near ground and saves 4% of the iterations. Together they cut the run by about 30%, and
-* every figure stays within 0.1 mV and 0.001 dB at each corner (see the note on the time step).
+* KLU factors and solves the matrix, about 6400 equations that are mostly the sequencer's, in about
+* half the time of the default solver, with the same time points; vntol=1e-5 loosens Newton's test
+* only for nodes near ground and saves 4% of the iterations. Together they cut the run by about 30%,
+* and every figure stays within 0.1 mV and 0.001 dB at each corner (see the note on the time step).
 option gmin=1e-12 abstol=1e-10 trtol=1 vntol=1e-5 klu
 run
 rusage traniter tranpoints rejected time
