@@ -60,6 +60,6 @@ set wr_vecnames
 option gmin=1e-12 abstol=1e-10 trtol=1 vntol=1e-5 klu
 run
 rusage traniter tranpoints rejected time
-wrdata powerdown_transmit.txt v(tx_en) v(vdd) v(vdd5) v(tx_run) xrun.xrx.rx xrun.xrx.xsw.s xrun.sw_g v(tx_stop) xstop.xrx.rx xstop.xrx.xsw.s xstop.sw_g
+wrdata powerdown_transmit.txt v(tx_en) v(vdd) v(vdd5) v(tx_run) xrun.xrx.rx xrun.xrx.xsw.s xrun.sw_g xrun.rtz_g v(tx_stop) xstop.xrx.rx xstop.xrx.xsw.s xstop.sw_g xstop.rtz_g
 .endc
 .end

@@ -67,6 +67,6 @@ run
 rusage traniter tranpoints rejected time
 let idd = -i(vdd)
 let idd5 = -i(vdd5)
-wrdata system.txt v(out) v(xadc.hold) v(tx) xdut.xrx.rx xdut.xrx.xsw.s v(clk) v(pd) v(tx_en) xdut.xrx.vcm xdut.xrx.xbias.vsrc xdut.fast xdut.rst xdut.sw_g v(ready) v(vdd) v(vdd5) idd idd5
+wrdata system.txt v(out) v(xadc.hold) v(tx) xdut.xrx.rx xdut.xrx.xsw.s v(clk) v(pd) v(tx_en) xdut.xrx.vcm xdut.xrx.xbias.vsrc xdut.fast xdut.rst xdut.sw_g v(ready) v(vdd) v(vdd5) idd idd5 xdut.rtz_g xdut.sw_on xdut.rtz xdut.xls_sw.in_n xdut.xls_sw.set xdut.xls_sw.set_n xdut.xls_sw.drive xdut.xls_sw.vgh xdut.xls_sw.b1 xdut.xls_sw.b2 xdut.xls_sw.b3 xdut.xls_rtz.in_n xdut.xls_rtz.set xdut.xls_rtz.set_n xdut.xls_rtz.drive xdut.xls_rtz.vgh xdut.xls_rtz.b1 xdut.xls_rtz.b2 xdut.xls_rtz.b3
 .endc
 .end

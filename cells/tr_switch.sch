@@ -11,19 +11,19 @@ C {iopin.sym} -300 90 0 0 {name=p4 lab=rtz_g}
 C {iopin.sym} -300 120 0 0 {name=p5 lab=clamp}
 C {iopin.sym} -300 150 0 0 {name=p6 lab=vdd5}
 C {iopin.sym} -300 180 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=Ma W=680 L=0.5 nf=68 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=Ma W=750 L=0.5 nf=75 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=tx}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=sw_g}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=s}
-T {2.9 ohm at 4.5 V drive} 60 40 0 0 0.2 0.2 {}
+T {2.8 ohm with the gate a threshold under 4.5 V} 60 40 0 0 0.2 0.2 {}
 T {BACK-TO-BACK PAIR IN THE ISOLATED WELL} -40 -80 0 0 0.3 0.3 {layer=4}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 180 0 0 {name=Mb W=680 L=0.5 nf=68 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 180 0 0 {name=Mb W=750 L=0.5 nf=75 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 150 0 1 {name=l5 sig_type=std_logic lab=rx}
 C {lab_pin.sym} -20 180 0 0 {name=l6 sig_type=std_logic lab=sw_g}
 C {lab_pin.sym} 20 210 0 1 {name=l7 sig_type=std_logic lab=s}
 C {lab_pin.sym} 20 180 0 1 {name=l8 sig_type=std_logic lab=s}
-T {2.9 ohm at 4.5 V drive} 60 220 0 0 0.2 0.2 {}
+T {2.8 ohm with the gate a threshold under 4.5 V} 60 220 0 0 0.2 0.2 {}
 C {capa.sym} 0 360 0 0 {name=CWELL1 m=1 value=0.62p footprint=1206 device="well junction"}
 C {lab_pin.sym} 0 390 0 1 {name=l9 sig_type=std_logic lab=s}
 C {lab_pin.sym} 0 330 0 1 {name=l10 sig_type=std_logic lab=vdd5}
@@ -32,7 +32,7 @@ C {capa.sym} 0 540 0 0 {name=CWELL2 m=1 value=0.25p footprint=1206 device="well 
 C {lab_pin.sym} 0 570 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 0 510 0 1 {name=l12 sig_type=std_logic lab=vdd5}
 T {deep n-well on the substrate, 4500 um2 and 280 um at 5 V reverse} 60 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 720 0 0 {name=Mc W=680 L=0.5 nf=68 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 720 0 0 {name=Mc W=750 L=0.5 nf=75 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 690 0 1 {name=l13 sig_type=std_logic lab=s}
 C {lab_pin.sym} -20 720 0 0 {name=l14 sig_type=std_logic lab=rtz_g}
 C {lab_pin.sym} 20 750 0 1 {name=l15 sig_type=std_logic lab=vss}

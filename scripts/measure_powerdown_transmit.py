@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure_system import first_crossing, junction_forward
+from measure_system import SWITCH_DEVICES, device_stress, first_crossing, junction_forward
 from waveform import MeasurementError, read_table, report
 
 BURST_LEAD = 100e-9
@@ -20,6 +20,7 @@ def signals(macro):
         f"rx_{macro}": f"x{macro}.xrx.rx",
         f"middle_{macro}": f"x{macro}.xrx.xsw.s",
         f"sw_g_{macro}": f"x{macro}.sw_g",
+        f"rtz_g_{macro}": f"x{macro}.rtz_g",
     }
 
 
@@ -55,6 +56,9 @@ def measure(waves):
                                       "middle": waves[f"middle_{macro}"], "vdd5": waves["vdd5"]},
                                      tx_en_rise, time[-1])
         figures[f"junction_{macro}_v"] = max(junctions.values())
+        switch = {key: waves[f"{key}_{macro}"] for key in ("tx", "rx", "middle", "sw_g", "rtz_g")}
+        switch["time"] = time
+        figures[f"switch_gate_{macro}_v"] = max(device_stress(switch, SWITCH_DEVICES).values())
         figures[f"closed_{macro}"] = 1.0 if gate[-1] > 0.5 * vdd5 else 0.0
     return figures
 

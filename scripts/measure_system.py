@@ -30,6 +30,33 @@ SIGNALS = {
     "idd5": "idd5",
 }
 
+# Every thick-oxide device of the T/R switch and of each level shifter as (gate, drain, source, body).
+# Keys name waveform columns; "ground" is vss.
+SWITCH_DEVICES = {
+    "ma": ("sw_g", "tx", "middle", "middle"),
+    "mb": ("sw_g", "rx", "middle", "middle"),
+    "mc": ("rtz_g", "middle", "ground", "ground"),
+}
+SHIFTER_DEVICES = {
+    "m3": ("in", "set_n", "ground", "ground"),
+    "m4": ("in_n", "set", "ground", "ground"),
+    "m5": ("set", "set_n", "vgh", "vgh"),
+    "m6": ("set_n", "set", "vgh", "vgh"),
+    "m7": ("set", "drive", "ground", "ground"),
+    "m8": ("set", "drive", "vgh", "vgh"),
+    "m9": ("drive", "out", "ground", "ground"),
+    "m10": ("drive", "out", "vgh", "vgh"),
+    "m11": ("vgh", "vgh", "vdd5", "vdd5"),
+    "m12": ("vdd", "vgh", "b1", "ground"),
+    "m13": ("vdd", "b1", "b2", "ground"),
+    "m14": ("vdd", "b2", "b3", "ground"),
+    "m15": ("vdd", "b3", "ground", "ground"),
+}
+SHIFTERS = {"ls_sw": ("sw_on", "sw_g"), "ls_rtz": ("rtz", "rtz_g")}
+SHIFTER_NODES = ("in_n", "set", "set_n", "drive", "vgh", "b1", "b2", "b3")
+STRESS_SIGNALS = {"rtz_g": "xdut.rtz_g", "sw_on": "xdut.sw_on", "rtz": "xdut.rtz"}
+STRESS_SIGNALS.update({f"{shifter}.{node}": f"xdut.x{shifter}.{node}" for shifter in SHIFTERS for node in SHIFTER_NODES})
+
 WAKEUP_TOLERANCE = 5e-3
 RECOVERY_TOLERANCE = 20e-3
 VCM_TOLERANCE = 5e-3
@@ -47,7 +74,7 @@ STEP_AFTER = (150e-9, 350e-9)
 
 
 def load(path):
-    return read_table(path, SIGNALS)
+    return read_table(path, {**SIGNALS, **STRESS_SIGNALS})
 
 
 # EDGES
@@ -146,6 +173,30 @@ def junction_forward(waves, start, stop):
     return {name: float(np.max(v)) for name, v in junctions.items()}
 
 
+# GATE OXIDE
+def device_stress(waves, devices):
+    """Largest gate-to-drain, gate-to-source or gate-to-body voltage, either sign, of each device."""
+    nodes = dict(waves)
+    nodes["ground"] = np.zeros_like(waves["time"])
+    return {name: max(float(np.max(np.abs(nodes[gate] - nodes[other]))) for other in others)
+            for name, (gate, *others) in devices.items()}
+
+
+def gate_stress(waves):
+    """device_stress of the T/R switch and both level shifters."""
+    devices = dict(SWITCH_DEVICES)
+    for shifter, (pin_in, pin_out) in SHIFTERS.items():
+        local = {"in": pin_in, "out": pin_out, "vdd": "vdd", "vdd5": "vdd5", "ground": "ground"}
+        for name, terminals in SHIFTER_DEVICES.items():
+            devices[f"{shifter}_{name}"] = tuple(local.get(node, f"{shifter}.{node}") for node in terminals)
+    return device_stress(waves, devices)
+
+
+def settled_after_release(instants, samples, origin, release, stop, target, tolerance):
+    """Time from origin until the output stays within tolerance, looking only once the reset is open."""
+    return release - origin + settling_time(instants, samples, release, stop, target, tolerance)
+
+
 def measure(waves, echo_start):
     time = waves["time"]
     vdd = float(np.median(waves["vdd"]))
@@ -160,7 +211,9 @@ def measure(waves, echo_start):
     if tx_en_rise - pd_release < SETTLED_AFTER + 0.1e-6:
         raise MeasurementError("TX_EN rises before the settled window")
     settled = window_mean(instants, samples, pd_release + SETTLED_AFTER, tx_en_rise - 50e-9, "settled")
-    wakeup = settling_time(instants, samples, pd_release, tx_en_rise - 50e-9, settled, WAKEUP_TOLERANCE)
+    reset_release = first_crossing(time, waves["rst"], logic, rising=False, after=pd_release, what="reset release")
+    wakeup = settled_after_release(instants, samples, pd_release, reset_release, tx_en_rise - 50e-9, settled,
+                                   WAKEUP_TOLERANCE)
 
     fast_fall = first_crossing(time, waves["fast"], logic, rising=False, after=pd_release, what="fast falling")
     vcm_error = frozen_vcm_error(waves, fast_fall)
@@ -169,7 +222,6 @@ def measure(waves, echo_start):
         figures["wakeup_us"] = wakeup * 1e6
     figures["settled_out_v"] = settled
     figures["out_dc_mv"] = settled * 1e3
-    reset_release = first_crossing(time, waves["rst"], logic, rising=False, after=pd_release, what="reset release")
     figures["rx_at_release_mv"] = value_at(time, waves["rx"], reset_release) * 1e3
     figures["reset_step_mv"] = reset_step(instants, samples, reset_release) * 1e3
     figures["ready_before_transmit"] = 1.0 if value_at(time, waves["ready"], tx_en_rise) > logic else 0.0
@@ -187,10 +239,11 @@ def measure(waves, echo_start):
     if echo_start - closing < RECOVERY_WINDOW:
         raise MeasurementError("recovery window shorter than 3 us")
     before = window_mean(instants, samples, tx_en_rise - 300e-9, tx_en_rise, "pre-transmit")
-    recovery = settling_time(instants, samples, closing, echo_start, before, RECOVERY_TOLERANCE)
+    second_release = first_crossing(time, waves["rst"], logic, rising=False, after=closing, what="reset release after transmit")
+    recovery = settled_after_release(instants, samples, closing, second_release, echo_start, before,
+                                     RECOVERY_TOLERANCE)
     figures["recovery_us"] = recovery * 1e6
     figures["closing_after_burst_ns"] = (closing - tx_en_fall) * 1e9
-    second_release = first_crossing(time, waves["rst"], logic, rising=False, after=closing, what="reset release after transmit")
     figures["rx_at_second_release_mv"] = value_at(time, waves["rx"], second_release) * 1e3
 
     # sequencer counts, a guard against flip-flops that lost state in the simulation
@@ -213,6 +266,12 @@ def measure(waves, echo_start):
     for name, value in junctions.items():
         figures[f"{name}_forward_v"] = value
     figures["junction_forward_v"] = max(junctions.values())
+
+    # gate oxide of the 5 V devices, over the whole run
+    stress = gate_stress(waves)
+    for name, value in stress.items():
+        figures[f"{name}_gate_v"] = value
+    figures["gate_stress_v"] = max(stress.values())
 
     # echo
     fit_start = echo_start + 0.4e-6

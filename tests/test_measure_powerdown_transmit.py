@@ -35,6 +35,7 @@ def synthetic(open_delay=(5e-9, 8e-9), gate_left=(0.0, 0.0), dip=(-0.1, -0.1), c
         waves[f"rx_{macro}"] = np.zeros_like(time)
         waves[f"middle_{macro}"] = np.zeros_like(time)
         waves[f"sw_g_{macro}"] = gate
+        waves[f"rtz_g_{macro}"] = np.full_like(time, VDD5 - 0.6)
     return waves
 
 
@@ -47,6 +48,8 @@ def test_known_answer():
     # TX at -0.1 V forward-biases Ma's drain junction by 0.1 V
     assert figures["junction_run_v"] == pytest.approx(0.1, abs=1e-6)
     assert figures["closed_run"] == 1.0 and figures["closed_stop"] == 1.0
+    # the closed gate at 5 V over TX at -0.1 V
+    assert figures["switch_gate_run_v"] == pytest.approx(5.1, abs=1e-6)
 
 
 @pytest.mark.parametrize("dips", [(-0.2, -0.05), (-0.05, -0.2)])
@@ -54,6 +57,16 @@ def test_each_macro_on_its_own(dips):
     figures = mp.measure(synthetic(dip=dips))
     assert figures["junction_run_v"] == pytest.approx(-dips[0], abs=1e-6)
     assert figures["junction_stop_v"] == pytest.approx(-dips[1], abs=1e-6)
+    assert figures["switch_gate_run_v"] == pytest.approx(VDD5 - dips[0], abs=1e-6)
+    assert figures["switch_gate_stop_v"] == pytest.approx(VDD5 - dips[1], abs=1e-6)
+
+
+def test_return_device_gate_counts():
+    waves = synthetic(dip=(0.0, 0.0))
+    waves["rtz_g_stop"] = waves["rtz_g_stop"] + np.where(np.abs(waves["time"] - 1.15e-6) < 1e-9, 1.7, 0.0)
+    figures = mp.measure(waves)
+    assert figures["switch_gate_stop_v"] == pytest.approx(VDD5 - 0.6 + 1.7, abs=1e-6)
+    assert figures["switch_gate_run_v"] == pytest.approx(VDD5, abs=1e-6)
 
 
 def test_gate_left_high_and_pair_left_open():

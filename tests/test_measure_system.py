@@ -23,14 +23,14 @@ RESET_RELEASE = 0.85e-6 + 13 * 25e-9
 
 
 def synthetic(tau_wake=0.2e-6, tau_recover=0.2e-6, vcm_error=1e-3, gain_db=32.0, middle_dip=-0.2,
-              rx_dip=-0.1, tx_dip=-0.4, reset_step=0.0):
+              rx_dip=-0.1, tx_dip=-0.4, reset_step=0.0, reset_hold=0.0):
     time = np.arange(0, END, STEP)
     clock = VDD * ((time % 25e-9) < 12.5e-9)
     pd = step(time, 0.5e-6, VDD, 0)
     tx_en = step(time, 5.9e-6, 0, VDD) - step(time, 6.6e-6, 0, VDD)
     fast = (step(time, 0.55e-6, 0, VDD) - step(time, 0.85e-6, 0, VDD)
             + step(time, 5.9e-6, 0, VDD) - step(time, 6.65e-6 + 24 * 25e-9, 0, VDD))
-    rst = (VDD - step(time, 0.85e-6 + 13 * 25e-9, 0, VDD) + step(time, 5.9e-6, 0, VDD)
+    rst = (VDD - step(time, RESET_RELEASE + reset_hold, 0, VDD) + step(time, 5.9e-6, 0, VDD)
            - step(time, 6.65e-6 + 33 * 25e-9, 0, VDD))
     sw_g = VDD5 - step(time, 5.9e-6, 0, VDD5) + step(time, 6.65e-6, 0, VDD5, edge=5e-9)
     ready = step(time, 1.175e-6, 0, VDD) - step(time, 5.9e-6, 0, VDD)
@@ -54,17 +54,36 @@ def synthetic(tau_wake=0.2e-6, tau_recover=0.2e-6, vcm_error=1e-3, gain_db=32.0,
 
     vcm_ref = np.full_like(time, 0.9)
     vcm = vcm_ref + vcm_error
-    return {
+    waves = {
         "time": time, "out": out, "hold": out, "tx": tx, "rx": rx, "middle": middle, "clk": clock, "pd": pd,
         "tx_en": tx_en, "vcm": vcm, "vcm_ref": vcm_ref, "fast": fast, "rst": rst, "sw_g": sw_g,
         "ready": ready, "vdd": np.full_like(time, VDD), "vdd5": np.full_like(time, VDD5),
         "idd": np.full_like(time, 2e-3), "idd5": np.full_like(time, 1e-6),
     }
+    waves.update(shifters(time, sw_g))
+    return waves
+
+
+def shifters(time, sw_g):
+    """Level-shifter nodes at their static levels, with the rtz shifter's output high throughout."""
+    vgh = VDD5 - 0.6
+    nodes = {"rtz_g": np.full_like(time, vgh), "rtz": np.full_like(time, VDD),
+             "sw_on": VDD * sw_g / VDD5}
+    for shifter, high in (("ls_sw", sw_g / VDD5), ("ls_rtz", np.ones_like(time))):
+        nodes[f"{shifter}.in_n"] = VDD * (1 - high)
+        nodes[f"{shifter}.set"] = vgh * high
+        nodes[f"{shifter}.set_n"] = vgh * (1 - high)
+        nodes[f"{shifter}.drive"] = vgh * (1 - high)
+        nodes[f"{shifter}.vgh"] = np.full_like(time, vgh)
+        for index, level in enumerate((0.5, 0.3, 0.1), start=1):
+            nodes[f"{shifter}.b{index}"] = np.full_like(time, level)
+    return nodes
 
 
 def write(path, waves):
-    names = [ms.SIGNALS[key] for key in ms.SIGNALS]
-    columns = [waves["time"]] + [waves[key] for key in ms.SIGNALS]
+    signals = {**ms.SIGNALS, **ms.STRESS_SIGNALS}
+    names = [signals[key] for key in signals]
+    columns = [waves["time"]] + [waves[key] for key in signals]
     with open(path, "w") as handle:
         handle.write("time " + " ".join(f"v({n})" if "." in n else n for n in names) + "\n")
         np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
@@ -84,9 +103,23 @@ def test_wakeup_scales_with_the_time_constant():
 
 
 def test_recovery_counts_from_the_closing():
-    figures = ms.measure(synthetic(tau_recover=0.2e-6), ECHO)
-    assert figures["recovery_us"] == pytest.approx(0.2 * math.log(0.1 / 0.02), abs=0.03)
+    figures = ms.measure(synthetic(tau_recover=0.6e-6), ECHO)
+    assert figures["recovery_us"] == pytest.approx(0.6 * math.log(0.1 / 0.02), abs=0.03)
     assert figures["closing_after_burst_ns"] == pytest.approx(50, abs=3)
+
+
+def test_recovery_is_not_counted_while_the_reset_holds():
+    # settled 0.32 us after closing, but the reset opens 33 cycles after closing
+    figures = ms.measure(synthetic(tau_recover=0.2e-6), ECHO)
+    assert figures["recovery_us"] == pytest.approx(33 * 0.025, abs=0.03)
+
+
+def test_wakeup_is_not_counted_while_the_reset_holds():
+    # the output sits at its level from 1.6 us, and the reset opens 2.2 us after PD release
+    figures = ms.measure(synthetic(tau_wake=0.1e-6, reset_hold=1.525e-6), ECHO)
+    assert figures["wakeup_us"] == pytest.approx(2.2, abs=0.03)
+    early = ms.measure(synthetic(tau_wake=0.1e-6), ECHO)["wakeup_us"]
+    assert early == pytest.approx(0.675, abs=0.03)
 
 
 def test_echo_gain_and_swing():
@@ -179,7 +212,50 @@ def test_junction_below_zero_when_nothing_conducts():
     assert figures["junction_forward_v"] <= 0.0
 
 
-# EDGES
+# GATE OXIDE
+def test_gate_stress_of_ma_when_tx_dips():
+    figures = ms.measure(synthetic(tx_dip=-0.4, middle_dip=-0.1), ECHO)
+    assert figures["ma_gate_v"] == pytest.approx(VDD5 + 0.4, abs=0.01)
+    assert figures["mb_gate_v"] == pytest.approx(VDD5 + 0.1, abs=0.01)
+    assert figures["mc_gate_v"] == pytest.approx(VDD5 - 0.6 + 0.1, abs=0.01)
+    assert figures["gate_stress_v"] == pytest.approx(VDD5 + 0.4, abs=0.01)
+
+
+def test_gate_stress_worst_is_mc_when_its_gate_rings_high():
+    waves = synthetic(tx_dip=-0.1, middle_dip=-0.05)
+    waves["rtz_g"] = waves["rtz_g"] + np.where((waves["time"] > 6.2e-6) & (waves["time"] < 6.3e-6), 1.0, 0.0)
+    figures = ms.measure(waves, ECHO)
+    assert figures["mc_gate_v"] == pytest.approx(VDD5 + 0.4 + 0.05, abs=0.01)
+    assert figures["ma_gate_v"] == pytest.approx(VDD5 + 0.1, abs=0.01)
+    assert figures["gate_stress_v"] == pytest.approx(VDD5 + 0.45, abs=0.01)
+
+
+def test_gate_stress_counts_a_pmos_gate_below_ground():
+    waves = synthetic(tx_dip=0.0, middle_dip=0.0)
+    waves["ls_rtz.set_n"] = waves["ls_rtz.set_n"] - np.where(np.abs(waves["time"] - 3e-6) < 1e-9, 0.7, 0.0)
+    figures = ms.measure(waves, ECHO)
+    assert figures["ls_rtz_m6_gate_v"] == pytest.approx(VDD5 - 0.6 + 0.7, abs=0.01)
+    assert figures["ls_sw_m6_gate_v"] == pytest.approx(VDD5 - 0.6, abs=0.01)
+    assert figures["gate_stress_v"] == pytest.approx(VDD5 + 0.1, abs=0.01)
+
+
+def test_shifter_table_matches_the_netlists():
+    """Every thick-oxide device of the built cells is in the tables, with its terminals."""
+    build = os.path.join(os.path.dirname(__file__), "..", "build", "xschem")
+    expected = {"tr_switch": ms.SWITCH_DEVICES, "level_shifter": ms.SHIFTER_DEVICES}
+    pins = {"tr_switch": {"s": "middle", "vss": "ground", "tx": "tx", "rx": "rx", "sw_g": "sw_g", "rtz_g": "rtz_g"},
+            "level_shifter": {"vss": "ground"}}
+    for cell, table in expected.items():
+        path = os.path.join(build, f"{cell}.spice")
+        assert os.path.isfile(path), f"{path} is missing, run make first"
+        found = {}
+        for line in open(path):
+            words = line.split()
+            if words and words[0].startswith("X") and "g5v0d10v5" in line:
+                drain, gate, source, body = (pins[cell].get(node, node) for node in words[1:5])
+                found[words[0][1:].lower()] = (gate, drain, source, body)
+        assert found == table
+
 def test_rising_and_falling_edges_differ():
     time = np.linspace(0, 10, 1001)
     signal = np.where((time > 2) & (time < 6), 1.0, 0.0)

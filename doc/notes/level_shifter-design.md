@@ -4,7 +4,9 @@ The cell translates a 1.8 V control to a 5 V gate drive for the T/R switch. A 1.
 inverter makes the complement of `in`, and the two drive the thick-oxide pull-downs
 of a cross-coupled stage with weak thick-oxide PMOS loads. The latch node `set` goes
 to `vdd5` when `in` is high. Two 5 V inverters follow, so the cell is non-inverting,
-and the last one drives the switch gates (about 2 pF).
+and the last one drives the switch gates (about 2 pF). The 5 V side runs from `vgh`, a
+diode drop under `vdd5`, so that no gate of the switch or of the cell itself sees more than
+5.5 V while the transducer rings below ground (see the note on the switch's gate oxide).
 
 | port | direction | supply |
 |---|---|---|
@@ -20,8 +22,14 @@ Sizing:
   at slow_cold
 - output stage 10/0.5 um NMOS and 25/0.5 um PMOS, fed by a 2/5 um inverter
 - input inverter at 0.5 um length with an hvt PMOS, because `in` is high in power-down
+- `vgh` from a 50/0.5 um diode-connected PMOS, held by a bleed of four 0.42/20 um NMOS in series
+  (0.12 to 0.29 uA)
 
 ## Results
+
+The table below is the cell before `vgh` was added. With it, the rising edge into the switch's
+pair takes 8 to 10 ns and the delay 2.4 to 3.1 ns, and the power-down current from `vdd5` is
+0.12 to 0.29 uA (see the note on the switch's gate oxide).
 
 Scratch testbench: `in` from 50 ohm with 1 ns edges, `out` into 2 pF. Delays are from
 `in` at half `vdd` to `out` at half `vdd5`, edges are 10 to 90 %. Supply currents are

@@ -11,15 +11,15 @@ two res_high_po bleeds hold both sides at ground.
 |---|---|---|
 | tx | inout | transducer node, 0 to 5 V in transmit |
 | rx | inout | preamplifier input capacitor |
-| sw_g | input | gates of Ma and Mb, 0 or `vdd5` from a level shifter |
-| rtz_g | input | gate of Mc, 0 or `vdd5` from a level shifter |
+| sw_g | input | gates of Ma and Mb, 0 or a diode drop under `vdd5`, from a level shifter |
+| rtz_g | input | gate of Mc, the same from the second level shifter |
 | clamp | input | gate of Mk, 1.8 V logic |
 | vdd5 | supply | deep n-well bias |
 | vss | ground | substrate |
 
 Sizing:
 
-- Ma, Mb and Mc are 680/0.5 um nfet_g5v0d10v5 in 68 fingers, equal so that the
+- Ma, Mb and Mc are 750/0.5 um nfet_g5v0d10v5 in 75 fingers (680 um before the gate drive came down by a diode drop), equal so that the
   ring-down current splits its drop between the Ma drain and the Mc drain
 - Mk is 30/0.15 um nfet_01v8 (30 ohm at tt and 1.8 V, 33 ohm at ss 1.62 V 0 C, 41 ohm at ss 1.62 V 85 C)
 - R_TX is four 5.73/34 um res_high_po legs in parallel (500 ohm), which keeps the

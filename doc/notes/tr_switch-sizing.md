@@ -12,3 +12,7 @@ scale with length. We re-fitted the legs from two lengths (about 57 ohm per um f
 
 Note that the kit's parasitic well diodes take `area` in um2 and `perim` in um, not
 in m2 and m. An area of 1e-9 gives a few tenths of an attofarad.
+
+The gate drive later came down to a diode drop under `vdd5` to protect the gate oxide, and the
+three devices went to 750 um to keep these resistances (see the note on the switch's gate
+oxide).
