@@ -12,14 +12,16 @@ C {ipin.sym} -300 120 0 0 {name=p5 lab=g1}
 C {iopin.sym} -300 150 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 180 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=15.8 L=15.8 MF=42 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=rx}
-C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=rx}
 T {C_S, 42 units centre the gain codes} 60 40 0 0 0.2 0.2 {}
+T {top plate c0 on inn: the metal3 plate's 0.25 pF to the substrate sits on rx, which 2.5 nF holds} 60 60 0 0 0.2 0.2 {}
 T {INPUT CAPACITOR} -40 -80 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 180 0 0 {name=CF0 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 150 0 1 {name=l3 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 210 0 1 {name=l4 sig_type=std_logic lab=out}
 T {C_u, always in} 60 220 0 0 0.2 0.2 {}
+T {top plates on inn, metal3 plates on the switched side} 60 240 0 0 0.2 0.2 {}
 T {FEEDBACK CAPACITORS} -40 100 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 360 0 0 {name=CF1 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 330 0 1 {name=l5 sig_type=std_logic lab=inn}

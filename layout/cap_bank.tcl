@@ -114,14 +114,15 @@ set strip_left [expr {$capm_left + $unit_side + 1.16}]
 set strip_right [expr {$strip_left + 0.48}]
 set plate_half [expr {$unit_side / 2.0 - 0.2}]
 
-# Column lines on metal5: rx over the top plates, inn over the right edge and the bottom
-# contact, and the switched plate in the channel, as far from inn as rx allows.
-set rx_pad [expr {$top_left + 1.625}]
-set inn_pad [expr {$top_right - 0.785}]
-set bottom_pad [expr {$strip_right + 0.78}]
-set plate_pad [expr {$pitch_x + $rx_pad - 3.2}]
+# Column lines on metal5: inn over the top plates, rx over the bottom contacts, and the
+# switched plate in the channel next to rx, as far from the next column's inn line as it was.
+# Every top plate is on inn, so the metal3 plates that face the substrate are on rx (C_S and
+# the spares) or on a feedback plate, never on the summing node.
+set inn_pad [expr {$top_left + 1.625}]
+set rx_pad [expr {$strip_right + 0.78}]
+set plate_pad [expr {$rx_pad + 3.2}]
+set inn_line [list [expr {$inn_pad - 0.8}] [expr {$inn_pad + 0.8}]]
 set rx_line [list [expr {$rx_pad - 0.8}] [expr {$rx_pad + 0.8}]]
-set inn_line [list [expr {$inn_pad - 0.79}] [expr {$bottom_pad + 0.76}]]
 set plate_line [list [expr {$plate_pad - 0.8}] [expr {$plate_pad + 0.8}]]
 
 # Magic can't stack via4 on the MiM contact, so a top plate reaches metal5 through a pad
@@ -146,9 +147,9 @@ dict for {place kind} $plan {
     flatten -doinplace unit_${r}_$c
     switch $kind {
         cs {
-            top_pad [expr {$x + $rx_pad}] $y
-            rect m4 [expr {$x + $strip_right}] [expr {$y - 0.59}] [expr {$x + $bottom_pad}] [expr {$y + 0.59}]
-            via4_at [expr {$x + $bottom_pad}] $y
+            top_pad [expr {$x + $inn_pad}] $y
+            rect m4 [expr {$x + $strip_right}] [expr {$y - 0.59}] [expr {$x + $rx_pad}] [expr {$y + 0.59}]
+            via4_at [expr {$x + $rx_pad}] $y
         }
         out - f1 - f2 {
             top_pad [expr {$x + $inn_pad}] $y
@@ -158,7 +159,8 @@ dict for {place kind} $plan {
         spare {
             # a spare unit inside the array is shorted and tied to rx
             rect m4 [expr {$x + $top_right}] [expr {$y - $plate_half}] [expr {$x + $strip_left}] [expr {$y + $plate_half}]
-            top_pad [expr {$x + $rx_pad}] $y
+            rect m4 [expr {$x + $strip_right}] [expr {$y - 0.59}] [expr {$x + $rx_pad}] [expr {$y + 0.59}]
+            via4_at [expr {$x + $rx_pad}] $y
         }
         ring {
             rect m4 [expr {$x + $top_right}] [expr {$y - $plate_half}] [expr {$x + $strip_left}] [expr {$y + $plate_half}]
@@ -175,12 +177,12 @@ set rx_bus [list [expr {$ring_top + 5.1}] [expr {$ring_top + 8.1}]]
 for {set c 1} {$c <= $columns} {incr c} {
     set x [expr {$c * $pitch_x}]
     set bottom [expr {$pitch_y - $unit_side / 2.0 - 0.5}]
-    rect m5 [expr {$x + [lindex $rx_line 0]}] $bottom [expr {$x + [lindex $rx_line 1]}] [lindex $rx_bus 1]
     rect m5 [expr {$x + [lindex $inn_line 0]}] $bottom [expr {$x + [lindex $inn_line 1]}] [lindex $inn_bus 1]
-    via4_at [expr {$x + ($inn_pad + $bottom_pad) / 2.0}] [expr {[lindex $inn_bus 0] + 1.1}]
+    rect m5 [expr {$x + [lindex $rx_line 0]}] $bottom [expr {$x + [lindex $rx_line 1]}] [lindex $rx_bus 1]
+    via4_at [expr {$x + $inn_pad}] [expr {[lindex $inn_bus 0] + 1.1}]
 }
-set bus_left [expr {$pitch_x + [lindex $rx_line 0]}]
-set bus_right [expr {$columns * $pitch_x + [lindex $inn_line 1]}]
+set bus_left [expr {$pitch_x + [lindex $inn_line 0]}]
+set bus_right [expr {$columns * $pitch_x + [lindex $rx_line 1]}]
 rect m4 $bus_left [lindex $inn_bus 0] $bus_right [lindex $inn_bus 1]
 rect m5 $bus_left [lindex $rx_bus 0] $bus_right [lindex $rx_bus 1]
 
