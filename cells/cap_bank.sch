@@ -15,7 +15,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CS model=cap_mim_m3_1 W=15.8 L=1
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=rx}
 T {C_S, 42 units centre the gain codes} 60 40 0 0 0.2 0.2 {}
-T {top plate c0 on inn: the metal3 plate's 0.25 pF to the substrate sits on rx, which 2.5 nF holds} 60 60 0 0 0.2 0.2 {}
+T {top plate (c0) on inn, metal3 plate (c1) on rx: the 0.23 pF from the metal3 plates to the substrate is held by the 2.5 nF transducer} 60 60 0 0 0.2 0.2 {}
 T {INPUT CAPACITOR} -40 -80 0 0 0.3 0.3 {layer=4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 180 0 0 {name=CF0 model=cap_mim_m3_1 W=15.8 L=15.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 150 0 1 {name=l3 sig_type=std_logic lab=inn}
