@@ -11,3 +11,5 @@ copy the patch applies with `patch -p1`, the build line gives a 24-unit extracte
 `signoff extract signoff/areta.toml cap_bank` matches the patched cell. The patched bank (a 7 by 5
 array) also passes DRC, LVS and pex in `signoff/preamp_core.toml`. The fault check of
 `signoff/areta.toml` itself was not run.
+
+When C_S was turned over (see the capacitor bank layout note), the label lines next to CS in the schematic changed, and the patch no longer applied. It was written again with the same two changes, and on a scratch copy it applies with `git apply`, the patched bank passes DRC and LVS in `signoff/preamp_core.toml`, and the gain bench at tt reads error_32db of -4.70 dB at 0 C and -4.72 dB at 85 C.
