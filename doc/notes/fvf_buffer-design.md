@@ -42,24 +42,32 @@ and `fb_gate` are pulled to ground, so no branch has a path from `vdd`.
 
 ## Results
 
-From `benches/buffer_loop.spice` with the real beta_bias, `in` biased at `vdd`/2 by a
-res_high_po divider and fed through a 1.2 kohm res_high_po. Gain is |out/in| at 5 MHz.
-The supply current is the buffer's own.
+From `benches/buffer_loop.spice`, where the buffer is driven by the extracted preamplifier core
+in its own closed loop, listening at the 32 dB and the 20 dB codes, with the T/R switch closed
+onto a source behind 2.5 nF and the real beta_bias. The probe breaks only the buffer's loop, at
+`fb_drive` and `fb_gate`. Gain is |out/in| at 5 MHz at the 32 dB code, and the supply current
+is the buffer's own (`signoff sim signoff/areta.toml buffer_loop --corner CORNER --samples 0`).
 
-| corner | temp | phase margin (deg) | loop crossing (MHz) | gain at 5 MHz | current (mA) |
-|---|---|---|---|---|---|
-| tt | 0 C | 60.8 | 80.8 | 0.9876 | 0.371 |
-| tt | 85 C | 61.1 | 83.9 | 0.9870 | 0.489 |
-| slow_cold | 0 C | 63.3 | 61.4 | 0.9885 | 0.309 |
-| slow_cold | 85 C | 63.4 | 64.3 | 0.9879 | 0.407 |
-| fast_hot | 0 C | 58.6 | 107.6 | 0.9867 | 0.459 |
-| fast_hot | 85 C | 59.4 | 110.9 | 0.9860 | 0.609 |
+| corner | temp | OTA output (V) | out (V) | margin 32 dB (deg) | crossing 32 dB (MHz) | margin 20 dB (deg) | crossing 20 dB (MHz) | gain at 5 MHz | current (mA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 C | 0.853 | 0.344 | 62.9 | 72.3 | 67.5 | 73.8 | 0.9878 | 0.381 |
+| tt | 85 C | 0.899 | 0.427 | 64.1 | 75.0 | 68.5 | 76.6 | 0.9871 | 0.504 |
+| slow_cold | 0 C | 0.846 | 0.325 | 64.1 | 53.1 | 68.4 | 54.3 | 0.9885 | 0.293 |
+| slow_cold | 85 C | 0.880 | 0.399 | 65.0 | 55.9 | 69.2 | 57.0 | 0.9877 | 0.389 |
+| fast_hot | 0 C | 0.868 | 0.368 | 62.1 | 99.9 | 66.8 | 102.6 | 0.9874 | 0.513 |
+| fast_hot | 85 C | 0.930 | 0.465 | 63.6 | 102.7 | 67.9 | 105.4 | 0.9866 | 0.681 |
 
-The loop gain comes from Tian's two-run formula, with the voltage probe and the
-current probe at `fb_gate`. On a two-pole test loop with a resistive load at the
-break, the same arithmetic gave 75.3 degrees at 161 MHz, as the analytic loop does.
-The gain limit 1/(1 + 1/50) is 0.9804. The current follows the beta_bias reference,
-which falls at 0 C.
+The 32 dB code is the worse one at every corner. Its OTA has less loop gain left at the
+buffer's crossing, so its output impedance there is higher. The loop gain crosses unity once,
+and its phase reaches -180 degrees near 340 MHz, 21 dB below unity (tt, 0 C). The loop gain
+comes from Tian's two-run formula, with the voltage probe and the current probe at `fb_gate`.
+On a two-pole test loop with a resistive load at the break, the same arithmetic gave 75.3
+degrees at 161 MHz, as the analytic loop does. The gain limit 1/(1 + 1/50) is 0.9804. The
+current follows the beta_bias reference, which falls at 0 C.
+
+The bench first drove `in` through 1.2 kohm of res_high_po from a divider at `vdd`/2, and gave
+58.6 to 63.4 degrees over the same corners. The preamplifier's own output impedance gives
+62.1 to 65.0 degrees.
 
 Input range, scratch testbench with an exact 10 uA reference, `in` swept from 0.75 to
 1.05 V into 2 pF. Slope is the lowest incremental gain across the sweep.

@@ -12,3 +12,8 @@ corners, and the crossing is 61 to 111 MHz. The gain at 5 MHz is unchanged.
 
 M1 went from 400 to 600 um, with its current cut from 0.43 to 0.34 mA, because at
 ss and 0 C the output reached only 0.18 V for a 0.75 V input. At 600 um it is 0.21 V.
+
+The testbench's 1.2 kohm stand-in has since been replaced by the extracted preamplifier core in
+its own listening loop. Near the buffer's crossing the OTA's output is capacitive rather than
+resistive, and the margin is 62.1 to 65.0 degrees over the corners at 0 C and 85 C, the 32 dB
+code being the worse one.
