@@ -24,7 +24,7 @@ xadc out 0 adc_load
 
 .control
 set num_threads=1
-save v(xbias.rs) v(vcm) v(xbias.vsrc) i(vdd)
+save v(xbias.rs) v(vcm) v(xbias.vsrc) i(vdd) @r.xbias.xrs.rbody[i]
 tran 0.5n 14u 0 5n
 
 * reference current read as the voltage across the core resistor
@@ -34,6 +34,12 @@ let ref_error = abs(ref - ref_final)/ref_final
 meas tran last_out when ref_error=0.02 cross=last
 let settle_us = (last_out - 11u)*1e6
 echo "settle_us = $&settle_us"
+
+* reference current at the end, through the core resistor's body
+* The kit's resistor counts its current from its head to its end, against the core's flow.
+let core_current = -@r.xbias.xrs.rbody[i]
+let ref_ua = core_current[length(core_current)-1]*1e6
+echo "ref_ua = $&ref_ua"
 
 * vcm when fast falls, against the source it is held to
 * Read 50 ns after the edge, so the bypass switch's own charge is included.
