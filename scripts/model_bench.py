@@ -76,7 +76,7 @@ echo "vcm_level = $$&vcm_level"
 echo "out_level = $$&out_level"
 ac dec 20 100k 1g
 wrdata ota_ac.txt i(vdrive_t) i(vshort_t) i(vdrive_y)
-noise v(out_n) vdrive_n dec 40 0.4meg 20meg
+noise v(out_n) vdrive_n dec 40 0.4meg 2g
 setplot noise1
 wrdata ota_noise.txt inoise_spectrum
 .endc
