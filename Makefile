@@ -73,7 +73,7 @@ MODEL_TT := build/signoff/areta.sim.model/spec/model/tt/model.json
 aline: all
 	signoff sim signoff/areta.toml model --corner tt --samples 0
 	@mkdir -p doc/records
-	@printf '# A-line records\n\nWritten by `make aline` through scripts/record.py, do not edit. Echo SNR of point reflectors from 1 to 15 cm at each gain code, from the model at tt; the records themselves are in build/aline/.\n\n' > doc/records/aline.md
+	@printf '# A-line records\n\nWritten by `make aline` through scripts/record.py, do not edit. Echo SNR of point reflectors from 1 to 15 cm at each gain code, from the model at tt, as the samples of a 40 MS/s ADC with the noise of the whole bandwidth folded in and its quantisation noise added; the records themselves are in build/aline/.\n\n' > doc/records/aline.md
 	$(PYTHON) scripts/record.py doc/records/aline.md -- $(PYTHON) scripts/aline.py $(MODEL_TT) build/aline doc/aline.png
 
 pytest:
