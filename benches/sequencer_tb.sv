@@ -404,6 +404,165 @@ module sequencer_tb;
         end
     end
 
+    // PROPERTIES
+    // Rules of the plan checked on the outputs alone, apart from the reference model,
+    // which shares the RTL's structure and cannot catch a rule that both break.
+    localparam real SKEW = 0.5;           // gate delays between two outputs of one edge
+    localparam int  PROPERTIES = 7;
+    localparam int  MIN_PROPERTY_CHECKS = 50;
+
+    localparam int SW_OFF = 0;
+    localparam int CLOSING = 1;
+    localparam int RETURN_TIME = 2;
+    localparam int RELEASE_TIME = 3;
+    localparam int RESET_AFTER_CLAMP = 4;
+    localparam int GAIN_IN_RESET = 5;
+    localparam int GATE_ENABLES = 6;
+
+    string property_names [0:PROPERTIES-1] = '{
+        "sw_on low within 1 ns of TX_EN rising",
+        "pair closes only with rtz, clamp and rst high",
+        "rtz opens at least RETURN's count after the pair closes",
+        "clamp opens at least RELEASE's count after rtz",
+        "rst opens at least one cycle after the clamp",
+        "g changes only with rst high",
+        "clock-gate enables rise only just after a clock edge"
+    };
+    int property_checks [0:PROPERTIES-1] = '{0, 0, 0, 0, 0, 0, 0};
+    int property_failures [0:PROPERTIES-1] = '{0, 0, 0, 0, 0, 0, 0};
+    bit deposit_pending = 0;    // RTL deposits break every rule until PD clears them
+
+    task automatic judge(int index, bit held, string what);
+        if (deposit_pending)
+            return;
+        property_checks[index]++;
+        if (!held) begin
+            property_failures[index]++;
+            report_failure({property_names[index], ": ", what});
+        end
+    endtask
+
+    // The functional cell models give two flip-flops reset by one net the same delay,
+    // so PD with a request pending turns rtz and clamp 1-0-1 within one time step. The
+    // properties read the outputs through a 1 ps inertial delay, which drops such a
+    // zero-width glitch and keeps any pulse of a gate delay or longer.
+    wire #0.001 sw_on_seen = sw_on;
+    wire #0.001 rtz_seen = rtz;
+    wire #0.001 clamp_seen = clamp;
+    wire #0.001 rst_seen = rst;
+    wire [1:0] #0.001 g_seen = g;
+
+    realtime sw_on_fell = -1.0;
+    realtime closed_at = -1.0;
+    realtime rtz_fell = -1.0;
+    realtime clamp_fell = -1.0;
+    realtime rst_rose = -1.0;
+    realtime clock_rose = -1.0;
+    bit closing_open = 0;       // the pair closed and rtz has not opened since
+    logic sw_on_last = 1'bx;
+    logic rtz_last = 1'bx;
+    logic clamp_last = 1'bx;
+    logic rst_last = 1'bx;
+
+    always @(posedge clk) clock_rose = $realtime;
+
+    // sw_on low within 1 ns of TX_EN rising
+    task automatic check_sw_off;
+        realtime rose;
+        rose = $realtime;
+        #1.0;
+        judge(SW_OFF, sw_on_seen === 1'b0 || sw_on_fell >= rose,
+              $sformatf("TX_EN rose at %.3f ns", rose));
+    endtask
+
+    always @(posedge tx_en) fork check_sw_off(); join_none
+
+    // The second look, after the output gates have settled, catches an output that
+    // falls in the same step as sw_on rises.
+    task automatic check_closing;
+        bit held;
+        #0.001;
+        held = {rtz_seen, clamp_seen, rst_seen} === 3'b111;
+        #(SKEW);
+        held &= {rtz_seen, clamp_seen, rst_seen} === 3'b111;
+        judge(CLOSING, held, {"pair closed with ", show_outputs(observed)});
+    endtask
+
+    always @(sw_on_seen) begin
+        if (sw_on_seen === 1'b0)
+            sw_on_fell = $realtime;
+        if (sw_on_last === 1'b0 && sw_on_seen === 1'b1) begin
+            closed_at = $realtime;
+            closing_open = 1;
+            fork check_closing(); join_none
+        end
+        sw_on_last = sw_on_seen;
+    end
+
+    always @(rtz_seen) begin
+        if (rtz_last === 1'b1 && rtz_seen === 1'b0) begin
+            rtz_fell = $realtime;
+            if (closing_open)
+                judge(RETURN_TIME, $realtime - closed_at >= RETURN_CYCLES * PERIOD - SKEW,
+                      $sformatf("rtz opened %.2f cycles after the pair closed",
+                                ($realtime - closed_at) / PERIOD));
+            closing_open = 0;
+        end
+        rtz_last = rtz_seen;
+    end
+
+    always @(clamp_seen) begin
+        if (clamp_last === 1'b1 && clamp_seen === 1'b0) begin
+            clamp_fell = $realtime;
+            judge(RELEASE_TIME, rtz_seen === 1'b0 && rtz_fell >= 0.0
+                                && $realtime - rtz_fell >= RELEASE_CYCLES * PERIOD - SKEW,
+                  $sformatf("clamp opened %.2f cycles after rtz, rtz=%b",
+                            ($realtime - rtz_fell) / PERIOD, rtz_seen));
+        end
+        clamp_last = clamp_seen;
+    end
+
+    always @(rst_seen) begin
+        if (rst_seen === 1'b1 && rst_last !== 1'b1)
+            rst_rose = $realtime;
+        if (rst_last === 1'b1 && rst_seen === 1'b0)
+            judge(RESET_AFTER_CLAMP, clamp_seen === 1'b0 && clamp_fell >= 0.0
+                                     && $realtime - clamp_fell >= PERIOD - SKEW,
+                  $sformatf("rst opened %.2f cycles after the clamp, clamp=%b",
+                            ($realtime - clamp_fell) / PERIOD, clamp_seen));
+        rst_last = rst_seen;
+    end
+
+    // PD may clear the code as it raises the reset, because it powers the amplifier down.
+    task automatic check_gain_change(logic [1:0] previous);
+        bit held;
+        realtime changed;
+        changed = $realtime;
+        held = rst_seen === 1'b1 && rst_rose <= changed - SKEW;
+        #(SKEW);
+        held &= rst_seen === 1'b1;
+        judge(GAIN_IN_RESET, held, $sformatf("g went from %b to %b at %.3f ns, rst=%b",
+                                             previous, g_seen, changed, rst_seen));
+    endtask
+
+    logic [1:0] g_last = 2'bxx;
+    always @(g_seen) begin
+        if (!$isunknown(g_last) && !$isunknown(g_seen) && pd !== 1'b1)
+            fork check_gain_change(g_last); join_none
+        g_last = g_seen;
+    end
+
+    // Both enables come from flip-flops on the free-running clock, so each may rise
+    // only a few gate delays after one of its rising edges.
+    task automatic check_enable(string gate);
+        judge(GATE_ENABLES, clock_rose >= 0.0 && $realtime - clock_rose <= 2.0,
+              $sformatf("%s enable rose %.3f ns after the last clock edge", gate,
+                        $realtime - clock_rose));
+    endtask
+
+    always @(posedge dut.awake_gate.GATE) check_enable("awake_gate");
+    always @(posedge dut.clock_gate.GATE) check_enable("clock_gate");
+
     // STIMULUS HELPERS
     integer seed;
 
@@ -641,6 +800,7 @@ module sequencer_tb;
             listen(2);
             stop_clock(i % 2);
             lost = 1;
+            deposit_pending = 1;
             case (random_below(8))
                 0: dut.state = dut.OFF;
                 1: dut.state = dut.BIAS;
@@ -659,6 +819,7 @@ module sequencer_tb;
             tx_en = i[2];
             #3.0;
             pd = 1'b1;
+            deposit_pending = 0;
             #1.0;
             if (observed !== {1'b0, 1'b0, ~tx_en, 4'b1110, 2'b00})
                 report_failure({"not OFF 1 ns after PD: ", show_outputs(observed)});
@@ -719,6 +880,53 @@ module sequencer_tb;
             pd = 1'b0;
             listen(2);
         end
+    endtask
+
+    // PD and TX_EN around the end of a burst, where a wake-up follows the closing
+    task automatic pd_after_transmit;
+        int dwells [0:2] = '{0, 11, RETURN_CYCLES - 1};
+        real pd_phases [0:1] = '{3.0, 20.0};
+
+        for (int i = 0; i < 3; i++) begin
+            begin_case($sformatf("5 ns PD pulse in RETURN, dwell %0d", dwells[i]));
+            go_to(RETURN, dwells[i]);
+            #4.4;
+            pd = 1'b1;
+            #5.0;
+            pd = 1'b0;
+            listen(2);
+        end
+
+        for (int i = 0; i < 4; i++) begin
+            begin_case($sformatf("5 ns PD pulse 10 ns after TX_EN falls, phase %.1f ns",
+                                 3.0 + i * 6.1));
+            after_edge(5.0);
+            tx_en = 1'b1;
+            cycles(5);
+            #(3.0 + i * 6.1);
+            tx_en = 1'b0;
+            #10.0;
+            pd = 1'b1;
+            #5.0;
+            pd = 1'b0;
+            listen(2);
+        end
+
+        for (int i = 0; i < 2; i++)
+            for (int k = 1; k <= 4; k++) begin
+                begin_case($sformatf("burst in power-down, PD released %.1f cycles before TX_EN falls, %.1f ns after an edge",
+                                     k * 0.5, pd_phases[i]));
+                pd = 1'b1;
+                cycles(2);
+                #3.0;
+                tx_en = 1'b1;
+                cycles(6);
+                #(pd_phases[i]);
+                pd = 1'b0;
+                #(k * PERIOD / 2);
+                tx_en = 1'b0;
+                listen(2);
+            end
     endtask
 
     task automatic short_pulses;
@@ -887,6 +1095,7 @@ module sequencer_tb;
     // MAIN
     initial begin
         int random_actions;
+        realtime released;
         seed = 1;
         if (!$value$plusargs("actions=%d", random_actions))
             random_actions = 3000;
@@ -907,12 +1116,17 @@ module sequencer_tb;
 
         begin_case("wake-up");
         pd = 1'b0;
+        released = $realtime;
+        @(negedge rst);
+        $display("wake-up: the reset opens %.1f ns (%.2f cycles) after PD release",
+                 $realtime - released, ($realtime - released) / PERIOD);
         listen(4);
 
         arbitrary_start();
         tx_in_every_state();
         gain_in_every_state();
         pd_in_transmit();
+        pd_after_transmit();
         short_pulses();
         clock_stops();
         random_run(1, random_actions);
@@ -926,6 +1140,13 @@ module sequencer_tb;
                  checks, override_checks, override_checks_stopped);
         if (checks < 1000) begin
             report_failure($sformatf("only %0d output comparisons ran", checks));
+        end
+        for (int i = 0; i < PROPERTIES; i++) begin
+            $display("property \"%s\": %0d checks, %0d failures", property_names[i],
+                     property_checks[i], property_failures[i]);
+            if (property_checks[i] < MIN_PROPERTY_CHECKS)
+                report_failure($sformatf("property \"%s\" checked only %0d times",
+                                         property_names[i], property_checks[i]));
         end
         $display("failures = %0d", failures);
         $finish;
