@@ -9,7 +9,7 @@ module sequencer_tb;
     localparam int  MAX_ITEMS = 32;
     localparam int  EDGE_LIMIT = 400;     // clock edges that wait_phase waits at most
 
-    localparam int BIAS_CYCLES = 12;
+    localparam int BIAS_CYCLES = 24;
     localparam int SETTLE_CYCLES = 12;
     localparam int UNCLAMP_CYCLES = 1;
     localparam int RETURN_CYCLES = 24;
@@ -459,6 +459,8 @@ module sequencer_tb;
     realtime rst_rose = -1.0;
     realtime clock_rose = -1.0;
     bit closing_open = 0;       // the pair closed and rtz has not opened since
+    real shortest_return = 1.0e9;   // cycles
+    real last_return = 0.0;         // cycles
     logic sw_on_last = 1'bx;
     logic rtz_last = 1'bx;
     logic clamp_last = 1'bx;
@@ -502,6 +504,11 @@ module sequencer_tb;
     always @(rtz_seen) begin
         if (rtz_last === 1'b1 && rtz_seen === 1'b0) begin
             rtz_fell = $realtime;
+            if (closing_open && !deposit_pending) begin
+                last_return = ($realtime - closed_at) / PERIOD;
+                if (last_return < shortest_return)
+                    shortest_return = last_return;
+            end
             if (closing_open)
                 judge(RETURN_TIME, $realtime - closed_at >= RETURN_CYCLES * PERIOD - SKEW,
                       $sformatf("rtz opened %.2f cycles after the pair closed",
@@ -895,6 +902,7 @@ module sequencer_tb;
             #5.0;
             pd = 1'b0;
             listen(2);
+            $display("    rtz opened %.2f cycles after the pair closed", last_return);
         end
 
         for (int i = 0; i < 4; i++) begin
@@ -910,6 +918,7 @@ module sequencer_tb;
             #5.0;
             pd = 1'b0;
             listen(2);
+            $display("    rtz opened %.2f cycles after the pair closed", last_return);
         end
 
         for (int i = 0; i < 2; i++)
@@ -926,6 +935,7 @@ module sequencer_tb;
                 #(k * PERIOD / 2);
                 tx_en = 1'b0;
                 listen(2);
+                $display("    rtz opened %.2f cycles after the pair closed", last_return);
             end
     endtask
 
@@ -1141,6 +1151,7 @@ module sequencer_tb;
         if (checks < 1000) begin
             report_failure($sformatf("only %0d output comparisons ran", checks));
         end
+        $display("shortest rtz after a closing: %.2f cycles", shortest_return);
         for (int i = 0; i < PROPERTIES; i++) begin
             $display("property \"%s\": %0d checks, %0d failures", property_names[i],
                      property_checks[i], property_failures[i]);

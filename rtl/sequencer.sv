@@ -1,7 +1,7 @@
 // Power-down, wake-up and transmit sequencer of the ARETA receive path.
 
 module sequencer #(
-    parameter int BIAS_CYCLES    = 12,
+    parameter int BIAS_CYCLES    = 24,   // at least RETURN_CYCLES
     parameter int SETTLE_CYCLES  = 12,
     parameter int UNCLAMP_CYCLES = 1,
     parameter int RETURN_CYCLES  = 24,
@@ -35,6 +35,11 @@ module sequencer #(
         RETURN   = 6'b1_1_1_1_1_1,
         RELEASE  = 6'b1_1_1_0_1_1
     } state_t;
+
+    // PD clears every flip-flop, so a wake-up cannot tell whether a burst ended just
+    // before it. BIAS keeps rtz on for a whole RETURN count to cover that case.
+    if (BIAS_CYCLES < RETURN_CYCLES)
+        $error("BIAS_CYCLES is shorter than RETURN_CYCLES");
 
     state_t state, next_state;
     logic [4:0] count;
