@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean matrix variants plots aline
+.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean matrix variants plots aline sequencer_faults
 
 all: netlists sequencer layout pex
 
@@ -110,6 +110,17 @@ variants: all
 	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner slow_cold --samples 0 -j $(SWEEP_CORES) \
 	    --at tx_start=1.6259e-6,1.626e-6,1.6261e-6 || status=1; \
 	exit $$status
+
+# The sequencer's planted bugs, each in a copy of the project, through the sequencer bench. A run
+# passes when the bench reports failures with the bug in place.
+SEQUENCER_FAULTS := tests/faults/request_stages_kept.patch tests/faults/gate_enable_raw_request.patch
+
+sequencer_faults:
+	@mkdir -p doc/records
+	@printf '# Sequencer faults\n\nWritten by `make sequencer_faults` through scripts/record.py, do not edit. Each deliberate test bug is planted in a copy of the project, whose sequencer netlist is remade and run through the sequencer bench (RTL and gate netlist in Icarus). A run passes when the bench reports failures, so the bug is caught. Only the first ten failure lines of each log are kept.\n\n' > doc/records/sequencer_faults.md
+	@status=0; for fault in $(SEQUENCER_FAULTS); do \
+	    $(RECORD) doc/records/sequencer_faults.md -- sh scripts/sequencer_fault.sh $$fault || status=1; \
+	done; exit $$status
 
 # DATASHEET PLOTS
 # from runs at tt; the whole-circuit run takes about ten minutes
