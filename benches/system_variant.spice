@@ -1,13 +1,13 @@
-ARETA whole receive path with a burst placed by parameters: TX_EN in SETTLE, PD around TX_EN falling, TX_EN phase
+ARETA whole receive path with a burst placed by parameters: TX_EN in SETTLE, PD around TX_EN falling, a PD pulse after TX_EN falls, TX_EN phase
 .include $ROOT/spice/preamp.spice
 .include $ROOT/spice/areta.spice
 .include $ROOT/benches/include/transducer.spice
 .include $ROOT/benches/include/adc_sampler.spice
 
 * TIMING
-* TX_EN rises at tx_start and falls with the burst's last falling edge; pd_rise past the end of
-* the run leaves PD low.
-.param tx_start=1612.5n pd_rise=1
+* TX_EN rises at tx_start and falls with the burst's last falling edge. PD rises at pd_rise and
+* falls again pd_width later; pd_rise past the end of the run leaves PD low.
+.param tx_start=1612.5n pd_rise=1 pd_width=1
 .param burst_start={tx_start + 100n}
 .param tx_end={burst_start + 650n}
 
@@ -22,7 +22,8 @@ vclkb clkb_src 0 pulse({vdd} 0 0 1n 1n 11.5n 25n)
 rclkb clkb_src clkb 50
 
 * CONTROLS
-vpd pd_src 0 pwl(0 {vdd} 112.5n {vdd} 113.5n 0 {pd_rise} 0 {pd_rise + 1n} {vdd})
+vpd pd_src 0 pwl(0 {vdd} 112.5n {vdd} 113.5n 0 {pd_rise} 0 {pd_rise + 1n} {vdd} {pd_rise + pd_width} {vdd}
++ {pd_rise + pd_width + 1n} 0)
 rpd pd_src pd 50
 vtx_en tx_en_src 0 pwl(0 0 {tx_start} 0 {tx_start + 1n} {vdd} {tx_end - 1n} {vdd} {tx_end} 0)
 rtx_en tx_en_src tx_en 50
@@ -59,6 +60,6 @@ run
 rusage traniter tranpoints rejected time
 let idd = -i(vdd)
 let idd5 = -i(vdd5)
-wrdata system_variant.txt v(out) v(xadc.hold) v(tx) xdut.xrx.rx xdut.xrx.xsw.s v(clk) v(pd) v(tx_en) xdut.fast xdut.rst xdut.sw_g xdut.bias_en v(ready) v(vdd) v(vdd5) idd idd5
+wrdata system_variant.txt v(out) v(xadc.hold) v(tx) xdut.xrx.rx xdut.xrx.xsw.s v(clk) v(pd) v(tx_en) xdut.fast xdut.rst xdut.rtz xdut.sw_g xdut.bias_en v(ready) v(vdd) v(vdd5) idd idd5
 .endc
 .end

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the whole-circuit runs with the burst moved: TX_EN in SETTLE, PD around TX_EN falling, TX_EN phase."""
+"""Figures of the whole-circuit runs with the burst moved: TX_EN in SETTLE, PD around TX_EN falling, a PD pulse after
+TX_EN falls, TX_EN phase."""
 import argparse
 import os
 import sys
@@ -7,15 +8,17 @@ import sys
 import numpy as np
 
 from measure_early_transmit import listening_spread, recovery_sequence
-from measure_system import (RECOVERY_TOLERANCE, RECOVERY_WINDOW, SIGNALS, first_crossing, junction_forward,
-                            sample_instants, settling_time, value_at, window_mean)
+from measure_system import (CLOCK_PERIOD, RECOVERY_TOLERANCE, RECOVERY_WINDOW, SIGNALS, crossings, first_crossing,
+                            junction_forward, sample_instants, settling_time, value_at, window_mean)
 from waveform import MeasurementError, read_table, report
 
 VARIANT_SIGNALS = {key: name for key, name in SIGNALS.items() if key not in ("vcm", "vcm_ref")}
 VARIANT_SIGNALS["bias_en"] = "xdut.bias_en"
+VARIANT_SIGNALS["rtz"] = "xdut.rtz"
 BURST_LEAD = 100e-9
 PRE_TRANSMIT = 300e-9
 SUPPLY_WINDOW = 0.5e-6
+OFFSET_AFTER = 1.5e-6
 
 
 def measure(waves):
@@ -44,10 +47,27 @@ def measure(waves):
         figures["supply_end_ua"] = float(np.mean(waves["idd"][last] + waves["idd5"][last])) * 1e6
         return figures
 
-    # the recovery sequence
-    closing, _, release, sequence = recovery_sequence(waves, tx_en_fall, logic, vdd5)
-    figures["closing_after_burst_ns"] = (closing - tx_en_fall) * 1e9
-    figures.update(sequence)
+    # the recovery sequence, through a wake-up when a PD pulse follows the burst
+    pd_pulses = crossings(time, waves["pd"], logic, rising=True)
+    pd_pulses = pd_pulses[pd_pulses > pd_release]
+    if pd_pulses.size:
+        pd_rise = pd_pulses[0]
+        pd_fall = first_crossing(time, waves["pd"], logic, rising=False, after=pd_rise, what="PD falling")
+        figures["pd_after_tx_en_fall_ns"] = (pd_rise - tx_en_fall) * 1e9
+        figures["pd_pulse_ns"] = (pd_fall - pd_rise) * 1e9
+        closing = first_crossing(time, waves["sw_g"], 0.5 * vdd5, rising=True, after=tx_en_fall, what="pair closing")
+        rtz_open = first_crossing(time, waves["rtz"], logic, rising=False, after=closing, what="rtz opening")
+        fast_rise = first_crossing(time, waves["fast"], logic, rising=True, after=pd_fall, what="fast rising")
+        fast_fall = first_crossing(time, waves["fast"], logic, rising=False, after=fast_rise, what="fast falling")
+        release = first_crossing(time, waves["rst"], logic, rising=False, after=fast_fall, what="reset release")
+        figures["closing_after_burst_ns"] = (closing - tx_en_fall) * 1e9
+        figures["rtz_after_closing_cycles"] = round((rtz_open - closing) / CLOCK_PERIOD, 2)
+        figures["bias_cycles"] = round((fast_fall - fast_rise) / CLOCK_PERIOD, 2)
+        figures["settle_unclamp_cycles"] = round((release - fast_fall) / CLOCK_PERIOD, 2)
+    else:
+        closing, _, release, sequence = recovery_sequence(waves, tx_en_fall, logic, vdd5)
+        figures["closing_after_burst_ns"] = (closing - tx_en_fall) * 1e9
+        figures.update(sequence)
     figures["ready_at_end"] = 1.0 if waves["ready"][-1] > logic else 0.0
     figures["rx_at_release_mv"] = value_at(time, waves["rx"], release) * 1e3
 
@@ -58,6 +78,9 @@ def measure(waves):
             raise MeasurementError("recovery window shorter than 3 us")
         before = window_mean(instants, samples, tx_en_rise - PRE_TRANSMIT, tx_en_rise, "pre-transmit")
         figures["recovery_us"] = settling_time(instants, samples, closing, time[-1], before, RECOVERY_TOLERANCE) * 1e6
+        if pd_pulses.size:
+            nearest = np.argmin(np.abs(instants - (closing + OFFSET_AFTER)))
+            figures["offset_1p5us_mv"] = (samples[nearest] - before) * 1e3
     else:
         figures["out_spread_mv"] = listening_spread(instants, samples, release)
     return figures

@@ -39,6 +39,7 @@ def synthetic(tx_en_rise=1.6125e-6, pd_rise=None, return_cycles=24, offset=0.0, 
         "rst": VDD - step(time, listen, 0, VDD) + step(time, tx_en_rise, 0, VDD),
         "ready": step(time, listen, 0, VDD) - step(time, tx_en_rise, 0, VDD),
         "bias_en": step(time, 0.16e-6, 0, VDD),
+        "rtz": VDD - step(time, 0.46e-6, 0, VDD) + step(time, tx_en_rise, 0, VDD),
         "tx": tx,
         "rx": np.zeros_like(time),
         "middle": np.zeros_like(time),
@@ -53,6 +54,7 @@ def synthetic(tx_en_rise=1.6125e-6, pd_rise=None, return_cycles=24, offset=0.0, 
         waves["sw_g"] += step(time, closing, 0, VDD5)
         waves["fast"] += step(time, tx_en_rise, 0, VDD) - step(time, fast_fall, 0, VDD)
         waves["rst"] -= step(time, release, 0, VDD)
+        waves["rtz"] -= step(time, fast_fall, 0, VDD)
         waves["ready"] += step(time, release, 0, VDD)
     else:
         off = max(pd_rise, tx_en_fall) + 10e-9
@@ -89,6 +91,58 @@ def test_pd_around_tx_en_fall(pd_rise, after):
     assert figures["pd_after_tx_en_fall_ns"] == pytest.approx(after, abs=0.1)
     assert figures["off_at_end"] == 1.0
     assert figures["supply_end_ua"] == pytest.approx(0.2, abs=1e-3)
+
+
+def pd_pulse(rtz_cycles, pd_after=10e-9, width=5e-9, offset=0.1, rtz_opens=True):
+    """A burst, then a PD pulse that closes the pair and wakes the sequencer again."""
+    waves = synthetic()
+    time = waves["time"]
+    tx_en_fall = 1.6125e-6 + 750e-9
+    pd_rise = tx_en_fall + pd_after
+    pd_fall = pd_rise + width
+    closing = pd_rise + 2e-9
+    rtz_open = closing + rtz_cycles * 25e-9
+    fast_rise = pd_fall + 3 * 25e-9
+    release = rtz_open + 13 * 25e-9
+    listen = 0.8e-6
+    waves["pd"] = waves["pd"] + step(time, pd_rise, 0, VDD) - step(time, pd_fall, 0, VDD)
+    waves["sw_g"] = VDD5 - step(time, 1.6125e-6 + 5e-9, 0, VDD5) + step(time, closing, 0, VDD5)
+    waves["rtz"] = VDD - step(time, 0.46e-6, 0, VDD) + step(time, 1.6125e-6, 0, VDD)
+    if rtz_opens:
+        waves["rtz"] -= step(time, rtz_open, 0, VDD)
+    waves["fast"] = (step(time, 0.16e-6, 0, VDD) - step(time, 0.46e-6, 0, VDD) + step(time, 1.6125e-6, 0, VDD)
+                     - step(time, pd_rise, 0, VDD) + step(time, fast_rise, 0, VDD) - step(time, rtz_open, 0, VDD))
+    waves["rst"] = VDD - step(time, listen, 0, VDD) + step(time, 1.6125e-6, 0, VDD) - step(time, release, 0, VDD)
+    waves["ready"] = step(time, listen, 0, VDD) - step(time, 1.6125e-6, 0, VDD) + step(time, release, 0, VDD)
+    out = 0.45 + offset * np.exp(-np.clip(time - closing, 0, None) / 0.3e-6) * (time > closing)
+    waves["out"] = out
+    waves["hold"] = out
+    return waves
+
+
+def test_pd_pulse_known_answer():
+    figures = mv.measure(pd_pulse(26.5))
+    assert figures["rtz_after_closing_cycles"] == pytest.approx(26.5, abs=0.05)
+    assert figures["pd_after_tx_en_fall_ns"] == pytest.approx(10, abs=0.1)
+    assert figures["pd_pulse_ns"] == pytest.approx(5, abs=0.1)
+    assert figures["closing_after_burst_ns"] == pytest.approx(12, abs=0.1)
+    # fast rises 78 ns after the closing and falls as rtz opens, (662.5 - 78) / 25 cycles
+    assert figures["bias_cycles"] == pytest.approx(23.38, abs=0.05)
+    assert figures["settle_unclamp_cycles"] == pytest.approx(13, abs=0.05)
+    # the nearest conversion to 1.5 us holds the output 1.518 us after the closing, where 100 mV
+    # decaying with 0.3 us has left 100 exp(-1.518 / 0.3) = 0.633 mV
+    assert figures["offset_1p5us_mv"] == pytest.approx(0.633, abs=0.01)
+    assert figures["recovery_us"] == pytest.approx(0.483, abs=0.03)
+    assert "sequence_errors" not in figures
+
+
+def test_pd_pulse_short_return():
+    assert mv.measure(pd_pulse(15))["rtz_after_closing_cycles"] == pytest.approx(15, abs=0.05)
+
+
+def test_pd_pulse_without_rtz_opening():
+    with pytest.raises(MeasurementError, match="rtz opening"):
+        mv.measure(pd_pulse(26.5, rtz_opens=False))
 
 
 def test_missing_and_garbled_files(tmp_path, capsys):
