@@ -8,7 +8,7 @@ SETTLE. TRANSMIT is the only code with `sw_on` low.
 | state | code {after_transmit, bias_en, sw_on, rtz, clamp, rst} | dwell |
 |---|---|---|
 | OFF | 0_0_1_1_1_1 | until the synchronised wake |
-| BIAS | 0_1_1_1_1_1 | `BIAS_CYCLES` (12) |
+| BIAS | 0_1_1_1_1_1 | `BIAS_CYCLES` (24, at least `RETURN_CYCLES`) |
 | SETTLE | 0_1_1_0_1_1 | `SETTLE_CYCLES` (12) |
 | UNCLAMP | 0_1_1_0_0_1 | `UNCLAMP_CYCLES` (1) |
 | LISTEN | 0_1_1_0_0_0 | until a request |
@@ -35,6 +35,9 @@ one more reading of the plan's fix three more:
   took the code straight from the pins, so a change while listening stepped the output by 0.37 V
   (L2).
 - A TX_EN pulse between two edges opened and closed the pair with no RETURN or RELEASE (L13).
+
+The design review of the drawn core found one more (D2): PD just after a burst replaced RETURN
+with the wake-up's 12 cycles of BIAS. The note on PD after a burst gives the cases and the fix.
 
 ## The version now
 
@@ -67,15 +70,47 @@ one more reading of the plan's fix three more:
   cycles. A code that changes within the setup window of that last edge can still be taken bit by
   bit for one transmit, so the datasheet asks for a stable code from the burst's end to the end of
   RETURN.
+- BIAS lasts as long as RETURN, because after PD nothing tells a wake-up whether the pair has just
+  closed on a burst. Every wake-up keeps rtz on for 24 cycles after `wake` rises.
 
-Yosys maps it to 88 cells (19 flip-flops, the request flip-flop and two gating cells), 1056 transistors in
-the gate netlist against 661 before.
+Yosys maps it to 88 cells (19 flip-flops, the request flip-flop and two gating cells).
+
+## Bench
+
+The bench compares the outputs with a reference model of the plan's sequencer, which keeps every
+state that a change near a clock edge allows. Because the model follows the RTL's own structure, the
+bench also checks seven rules on the outputs alone, on the RTL and on the gate netlist. Each failure
+counts in `failures`, and each rule prints its own checks and failures. A rule checked fewer than
+50 times is a failure too.
+
+| property | judged at |
+|---|---|
+| sw_on low within 1 ns of TX_EN rising | every rise of TX_EN |
+| the pair closes only with rtz, clamp and rst high | every rise of sw_on, and 0.5 ns later |
+| rtz opens at least `RETURN_CYCLES` after the pair closes | the first fall of rtz after each closing |
+| the clamp opens at least `RELEASE_CYCLES` after rtz | every fall of clamp |
+| rst opens at least one cycle after the clamp | every fall of rst |
+| g changes only with rst high, from 0.5 ns before to 0.5 ns after | every change of g while PD is low |
+| each clock gate's enable rises at most 2 ns after a rising clock edge | every rise of either enable |
+
+Times between two outputs allow 0.5 ns for their different gate delays. The outputs are read
+through a 1 ps inertial delay. In the gate netlist's unit-delay simulation, PD with a request
+pending clears the request and sets the state's rtz and clamp bits in the same time step, and rtz
+and clamp go 1-0-1 with zero width. Whether the transistor netlist shows a glitch there was not
+simulated. The directed cases for D2 (a PD pulse in RETURN, a 5 ns PD pulse 10 ns after TX_EN
+falls, a burst in power-down with PD released shortly before TX_EN falls) print rtz's time after
+the closing.
+
+`make sequencer_faults` plants each of the sequencer's deliberate test bugs in a copy of the
+project, runs the bench there and records the result in `doc/records/sequencer_faults.md`. Only
+the last property catches the clock gate enabled from the raw request, because in a functional
+simulation that gate passes whole edges either way.
 
 ## Results
 
 | check | result |
 |---|---|
-| `sequencer` bench, RTL and gate netlist in Icarus | no failure, no unknown output after PD |
-| `flow` bench | setup slack 0.49 ns (slow) and 3.48 ns (fast), hold 0.56 ns and 0.10 ns, no route violation |
+| `sequencer` bench, RTL and gate netlist in Icarus | no failure of the model or of the seven properties, no unknown output after PD |
+| `flow` bench | setup slack 0.48 ns (slow) and 3.51 ns (fast), hold 0.77 ns and 0.17 ns, no route violation |
 | `powerdown_transmit` at tt | pair open 3.1 ns after TX_EN, clock running or stopped |
 | `system` at tt, 0.2 ns step | state durations as the RTL, 2.81 Newton iterations a point against 3.3 before |
