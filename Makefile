@@ -104,7 +104,7 @@ variants: all
 	@mkdir -p doc/records
 	@printf '# Whole-circuit variants\n\nWritten by `make variants` through scripts/record.py, do not edit. TX_EN in SETTLE at tt; PD raised 5 ns before and 5 ns after TX_EN falls at slow_cold; a 5 ns PD pulse 10 ns after TX_EN falls at slow_cold; TX_EN falling 0.1 ns before, at and 0.1 ns after a rising clock edge at slow_cold.\n\n' > doc/records/variants.md
 	@status=0; \
-	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner tt --samples 0 --at tx_start=5.625e-7 || status=1; \
+	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner tt --samples 0 --at tx_start=8.625e-7 || status=1; \
 	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner slow_cold --samples 0 -j $(SWEEP_CORES) \
 	    --at pd_rise=2.3575e-6,2.3675e-6 || status=1; \
 	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner slow_cold --samples 0 \

@@ -15,30 +15,31 @@ vclkb clkb_src 0 pulse({vdd} 0 0 1n 1n 11.5n 25n)
 rclkb clkb_src clkb 50
 
 * CONTROLS
-* Both code bits change together 0.3 ns after a rising clock edge, while listening. The transmit
-* is a TX_EN pulse with the pulser left high impedance: the burst's own recovery is the
-* whole-circuit bench's.
+* Both code bits change together 0.3 ns after a rising clock edge, while listening, 0.4 us after
+* the reset opens at about 1.1 us, so that the 200 ns before the change hold no part of the reset's
+* step. The transmit is a TX_EN pulse with the pulser left high impedance: the burst's own recovery
+* is the whole-circuit bench's.
 vpd pd_src 0 pwl(0 {vdd} 112.5n {vdd} 113.5n 0)
 rpd pd_src pd 50
-vg1 g1_src 0 pwl(0 0 1200.3n 0 1201.3n {vdd})
+vg1 g1_src 0 pwl(0 0 1500.3n 0 1501.3n {vdd})
 rg1 g1_src g1 50
-vg0 g0_src 0 pwl(0 0 1200.3n 0 1201.3n {vdd})
+vg0 g0_src 0 pwl(0 0 1500.3n 0 1501.3n {vdd})
 rg0 g0_src g0 50
-vtx_en tx_en_src 0 pwl(0 0 1612.5n 0 1613.5n {vdd} 1912.5n {vdd} 1913.5n 0)
+vtx_en tx_en_src 0 pwl(0 0 1912.5n 0 1913.5n {vdd} 2212.5n {vdd} 2213.5n 0)
 rtx_en tx_en_src tx_en 50
 
 * TRANSDUCER AND ECHO
 * fitted over five periods, from 0.2 us after the echo starts to the end of the run; seven periods
 * to 4 us gave the same gain within 0.0005 dB
 xtransducer tx echo transducer
-vecho echo 0 sin(0 6m 10meg 3.1u)
+vecho echo 0 sin(0 6m 10meg 3.4u)
 
 * DEVICE UNDER TEST AND ADC
 xdut tx out clk pd tx_en g1 g0 ready vdd vdd5 0 areta
 xadc out clk clkb vdd 0 adc_sampler
 
 * step capped at 1 ns with trtol=1, as in the whole-circuit bench
-.tran 1n 3.8u 0 1n
+.tran 1n 4.1u 0 1n
 .control
 set num_threads=1
 option interp
