@@ -52,6 +52,10 @@ in every wake-up. The state durations on transistors are BIAS 24, SETTLE with UN
 RETURN 24 and RELEASE with UNCLAMP 9 cycles. Yosys maps the sequencer to 88 cells, one more than
 before.
 
+Two benches placed their stimulus after the wake-up and were moved 300 ns later with it. The
+gain-change bench changes the code 0.4 us after the reset opens, as before, and the whole-circuit
+variant with TX_EN in SETTLE raises it at 862.5 ns.
+
 ## Checks
 
 | run | result |
@@ -59,7 +63,8 @@ before.
 | `sh benches/sequencer.sh` on 7ce4e41 | no failure on the RTL or the gate netlist; rtz on 27.00, 26.23 to 26.99 and 25.20 to 26.38 cycles in the three cases above; shortest time after any closing 24.00 cycles |
 | `system_variant` at slow_cold, 5 ns PD pulse 10 ns after TX_EN falls, on cbde6b3 | rtz on 27.06 cycles after the pair closes, BIAS 24 and SETTLE with UNCLAMP 13 cycles, 0.069 mV on RX at the reset's release, output 0.13 mV below its pre-transmit level 1.5 us after the closing |
 | the same run on a copy of cbde6b3 with the RTL of 7e2e4c6 | rtz on 15.06 cycles, BIAS 12.01 and SETTLE with UNCLAMP 12.99 cycles, 0.109 mV on RX at the reset's release, output 1.12 mV above its pre-transmit level 1.5 us after the closing |
+| `gain_change` at tt and fast_hot on 66b0760 | output move 0.53 and 3.34 mV, 20 dB error +0.21 and +0.22 dB, against 0.51 mV and +0.21 dB at tt and 3.36 mV at fast_hot in the clean-clone CI run on cdc9e05, before the fix |
 
 The output figure is the ADC's conversion nearest to 1.5 us after the closing against the mean of
-the 300 ns before TX_EN rises. Both runs read recovery_us 0.287 us, because the reset holds the
-output at its listening level until after the 20 mV band is reached.
+the 300 ns before TX_EN rises. Both variant runs read recovery_us 0.287 us, because the output is back
+within 20 mV while the reset still holds it (D4).
