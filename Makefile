@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean matrix variants plots aline sequencer_faults
+.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean matrix variants plots aline faults
 
 all: netlists sequencer layout pex
 
@@ -102,7 +102,7 @@ matrix: all
 
 variants: all
 	@mkdir -p doc/records
-	@printf '# Whole-circuit variants\n\nWritten by `make variants` through scripts/record.py, do not edit. TX_EN in SETTLE at tt; PD raised 5 ns before and 5 ns after TX_EN falls at slow_cold; a 5 ns PD pulse 10 ns after TX_EN falls at slow_cold; TX_EN falling 0.1 ns before, at and 0.1 ns after a rising clock edge at slow_cold.\n\n' > doc/records/variants.md
+	@printf '# Whole-circuit variants\n\nWritten by `make variants` through scripts/record.py, do not edit. TX_EN in SETTLE at tt; PD raised 5 ns before and 5 ns after TX_EN falls at slow_cold; a 5 ns PD pulse 10 ns after TX_EN falls at slow_cold; TX_EN falling 0.1 ns before, at and 0.1 ns after a rising clock edge at slow_cold; a 60 mV echo source for 1 us at 32 dB at tt (overload).\n\n' > doc/records/variants.md
 	@status=0; \
 	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner tt --samples 0 --at tx_start=8.625e-7 || status=1; \
 	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner slow_cold --samples 0 -j $(SWEEP_CORES) \
@@ -111,18 +111,15 @@ variants: all
 	    --at pd_rise=2.3715e-6 --at pd_width=5e-9 || status=1; \
 	$(RECORD) doc/records/variants.md -- $(SWEEPS) system_variant --corner slow_cold --samples 0 -j $(SWEEP_CORES) \
 	    --at tx_start=1.6259e-6,1.626e-6,1.6261e-6 || status=1; \
+	$(RECORD) doc/records/variants.md -- $(SWEEPS) overload --corner tt --samples 0 || status=1; \
 	exit $$status
 
-# The sequencer's planted bugs, each in a copy of the project, through the sequencer bench. A run
-# passes when the bench reports failures with the bug in place.
-SEQUENCER_FAULTS := tests/faults/request_stages_kept.patch tests/faults/gate_enable_raw_request.patch
-
-sequencer_faults:
+# Every planted fault of the whole macro, each in a copy of the project, through signoff's own
+# fault check: the record shows which row each one fails.
+faults: all
 	@mkdir -p doc/records
-	@printf '# Sequencer faults\n\nWritten by `make sequencer_faults` through scripts/record.py, do not edit. Each deliberate test bug is planted in a copy of the project, whose sequencer netlist is remade and run through the sequencer bench (RTL and gate netlist in Icarus). A run passes when the bench reports failures, so the bug is caught. Only the first ten failure lines of each log are kept.\n\n' > doc/records/sequencer_faults.md
-	@status=0; for fault in $(SEQUENCER_FAULTS); do \
-	    $(RECORD) doc/records/sequencer_faults.md -- sh scripts/sequencer_fault.sh $$fault || status=1; \
-	done; exit $$status
+	@printf '# Planted faults\n\nWritten by `make faults` through scripts/record.py, do not edit. signoff plants each deliberate test bug of signoff/areta.toml in a copy of the project and reruns the row that it must fail.\n\n' > doc/records/faults.md
+	$(RECORD) doc/records/faults.md -- signoff run signoff/areta.toml --only faults -v
 
 # DATASHEET PLOTS
 # from runs at tt; the whole-circuit run takes about ten minutes

@@ -9,7 +9,7 @@ import numpy as np
 
 from measure_early_transmit import listening_spread, recovery_sequence
 from measure_system import (CLOCK_PERIOD, RECOVERY_TOLERANCE, RECOVERY_WINDOW, SIGNALS, crossings, first_crossing,
-                            junction_forward, sample_instants, settling_time, value_at, window_mean)
+                            junction_forward, sample_instants, settled_after_release, value_at, window_mean)
 from waveform import MeasurementError, read_table, report
 
 VARIANT_SIGNALS = {key: name for key, name in SIGNALS.items() if key not in ("vcm", "vcm_ref")}
@@ -77,7 +77,8 @@ def measure(waves):
         if time[-1] - closing < RECOVERY_WINDOW:
             raise MeasurementError("recovery window shorter than 3 us")
         before = window_mean(instants, samples, tx_en_rise - PRE_TRANSMIT, tx_en_rise, "pre-transmit")
-        figures["recovery_us"] = settling_time(instants, samples, closing, time[-1], before, RECOVERY_TOLERANCE) * 1e6
+        figures["recovery_us"] = settled_after_release(instants, samples, closing, release, time[-1], before,
+                                                       RECOVERY_TOLERANCE) * 1e6
         if pd_pulses.size:
             nearest = np.argmin(np.abs(instants - (closing + OFFSET_AFTER)))
             figures["offset_1p5us_mv"] = (samples[nearest] - before) * 1e3

@@ -19,7 +19,8 @@ def step(time, when, low, high, edge=1e-9):
     return low + (high - low) * np.clip((time - when) / edge, 0, 1)
 
 
-RESET_RELEASE = 0.85e-6 + 13 * 25e-9
+FAST_FALL = 0.55e-6 + 24 * 25e-9
+RESET_RELEASE = FAST_FALL + 13 * 25e-9
 
 
 def synthetic(tau_wake=0.2e-6, tau_recover=0.2e-6, vcm_error=1e-3, gain_db=32.0, middle_dip=-0.2,
@@ -28,12 +29,12 @@ def synthetic(tau_wake=0.2e-6, tau_recover=0.2e-6, vcm_error=1e-3, gain_db=32.0,
     clock = VDD * ((time % 25e-9) < 12.5e-9)
     pd = step(time, 0.5e-6, VDD, 0)
     tx_en = step(time, 5.9e-6, 0, VDD) - step(time, 6.6e-6, 0, VDD)
-    fast = (step(time, 0.55e-6, 0, VDD) - step(time, 0.85e-6, 0, VDD)
+    fast = (step(time, 0.55e-6, 0, VDD) - step(time, FAST_FALL, 0, VDD)
             + step(time, 5.9e-6, 0, VDD) - step(time, 6.65e-6 + 24 * 25e-9, 0, VDD))
     rst = (VDD - step(time, RESET_RELEASE + reset_hold, 0, VDD) + step(time, 5.9e-6, 0, VDD)
            - step(time, 6.65e-6 + 33 * 25e-9, 0, VDD))
     sw_g = VDD5 - step(time, 5.9e-6, 0, VDD5) + step(time, 6.65e-6, 0, VDD5, edge=5e-9)
-    ready = step(time, 1.175e-6, 0, VDD) - step(time, 5.9e-6, 0, VDD)
+    ready = step(time, RESET_RELEASE + reset_hold, 0, VDD) - step(time, 5.9e-6, 0, VDD)
 
     settled = 0.4
     out = np.where(time > 0.7e-6, settled * (1 - np.exp(-(time - 0.7e-6) / tau_wake)), 0.0)
@@ -115,11 +116,11 @@ def test_recovery_is_not_counted_while_the_reset_holds():
 
 
 def test_wakeup_is_not_counted_while_the_reset_holds():
-    # the output sits at its level from 1.6 us, and the reset opens 2.2 us after PD release
-    figures = ms.measure(synthetic(tau_wake=0.1e-6, reset_hold=1.525e-6), ECHO)
+    # the output sits at its level from 1.2 us, and the reset opens 2.2 us after PD release
+    figures = ms.measure(synthetic(tau_wake=0.1e-6, reset_hold=1.225e-6), ECHO)
     assert figures["wakeup_us"] == pytest.approx(2.2, abs=0.03)
     early = ms.measure(synthetic(tau_wake=0.1e-6), ECHO)["wakeup_us"]
-    assert early == pytest.approx(0.675, abs=0.03)
+    assert early == pytest.approx(0.975, abs=0.03)
 
 
 def test_echo_gain_and_swing():
@@ -132,7 +133,7 @@ def test_echo_gain_and_swing():
 def test_kick_on_the_tap_is_not_a_vcm_error():
     waves = synthetic(vcm_error=0.5e-3)
     time = waves["time"]
-    kick = (time > 0.85e-6) & (time < 0.95e-6)
+    kick = (time > FAST_FALL) & (time < FAST_FALL + 0.1e-6)
     waves["vcm_ref"] = waves["vcm_ref"] - np.where(kick, 15e-3, 0.0)
     figures = ms.measure(waves, ECHO)
     assert figures["vcm_error_mv"] == pytest.approx(0.5, abs=0.01)
@@ -141,7 +142,7 @@ def test_kick_on_the_tap_is_not_a_vcm_error():
 
 def test_switch_charge_on_vcm_counts():
     waves = synthetic(vcm_error=0.0)
-    waves["vcm"] = waves["vcm"] + np.where(waves["time"] > 0.86e-6, 8e-3, 0.0)
+    waves["vcm"] = waves["vcm"] + np.where(waves["time"] > FAST_FALL + 0.01e-6, 8e-3, 0.0)
     figures = ms.measure(waves, ECHO)
     assert figures["vcm_error_mv"] == pytest.approx(8, abs=0.01)
     assert "wakeup_us" not in figures

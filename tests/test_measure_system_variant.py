@@ -67,8 +67,11 @@ def synthetic(tx_en_rise=1.6125e-6, pd_rise=None, return_cycles=24, offset=0.0, 
 
 def test_recovery_known_answer():
     figures = mv.measure(synthetic(offset=0.1))
-    # 100 mV decaying with 0.3 us is inside 20 mV after 0.3 ln 5 = 0.483 us, at the next 25 ns sample
-    assert figures["recovery_us"] == pytest.approx(0.483, abs=0.03)
+    # 100 mV decaying with 0.3 us is inside 20 mV after 0.3 ln 5 = 0.483 us, but the reset holds the
+    # output until 33 cycles after the closing, so the first conversion after 0.825 us counts
+    assert figures["recovery_us"] == pytest.approx(0.839, abs=0.015)
+    # 1 V takes 0.3 ln 50 = 1.174 us, after the reset has opened
+    assert mv.measure(synthetic(offset=1.0))["recovery_us"] == pytest.approx(1.174, abs=0.03)
     assert figures["closing_after_burst_ns"] == pytest.approx(60, abs=1)
     assert figures["sequence_errors"] == 0
     assert figures["junction_forward_v"] == pytest.approx(0.1, abs=1e-6)
@@ -132,7 +135,8 @@ def test_pd_pulse_known_answer():
     # the nearest conversion to 1.5 us holds the output 1.518 us after the closing, where 100 mV
     # decaying with 0.3 us has left 100 exp(-1.518 / 0.3) = 0.633 mV
     assert figures["offset_1p5us_mv"] == pytest.approx(0.633, abs=0.01)
-    assert figures["recovery_us"] == pytest.approx(0.483, abs=0.03)
+    # the wake-up's reset opens 26.5 + 13 cycles after the closing
+    assert figures["recovery_us"] == pytest.approx(0.9875 + 0.0125, abs=0.015)
     assert "sequence_errors" not in figures
 
 
