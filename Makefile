@@ -17,7 +17,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT PDK
 
-.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean matrix variants plots aline faults
+.PHONY: all netlists sequencer layout pex layout_picture system test pytest signoff clean matrix variants plots aline
 
 all: netlists sequencer layout pex
 
@@ -113,13 +113,6 @@ variants: all
 	    --at tx_start=1.6259e-6,1.626e-6,1.6261e-6 || status=1; \
 	$(RECORD) doc/records/variants.md -- $(SWEEPS) overload --corner tt --samples 0 || status=1; \
 	exit $$status
-
-# Every planted fault of the whole macro, each in a copy of the project, through signoff's own
-# fault check: the record shows which row each one fails.
-faults: all
-	@mkdir -p doc/records
-	@printf '# Planted faults\n\nWritten by `make faults` through scripts/record.py, do not edit. signoff plants each deliberate test bug of signoff/areta.toml in a copy of the project and reruns the row that it must fail.\n\n' > doc/records/faults.md
-	$(RECORD) doc/records/faults.md -- signoff run signoff/areta.toml --only faults -v
 
 # DATASHEET PLOTS
 # from runs at tt; the whole-circuit run takes about ten minutes

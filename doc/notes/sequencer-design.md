@@ -101,8 +101,8 @@ simulated. The directed cases for D2 (a PD pulse in RETURN, a 5 ns PD pulse 10 n
 falls, a burst in power-down with PD released shortly before TX_EN falls) print rtz's time after
 the closing.
 
-`make faults` records signoff's own run of every planted fault in `doc/records/faults.md`, the
-sequencer's two among them. Only
+signoff's fault check plants both of the sequencer's deliberate test bugs in a copy of the project
+in every CI run. Only
 the last property catches the clock gate enabled from the raw request, because in a functional
 simulation that gate passes whole edges either way.
 
