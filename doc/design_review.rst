@@ -321,3 +321,119 @@ cascodes are spread across the cell's width; the OTA's phase margin at 20 dB on 
 (73.1 to 76.1 degrees in ``signoff run signoff/preamp_core.toml``, clean-clone CI run on
 cb36b6b) still leaves the limit far.
 
+
+Drawn core
+----------
+
+The drawn core was read against its cells, layout scripts, extraction step, benches and
+measurement scripts, with the switch's gate voltages taken from the whole-circuit waveforms, the
+buffer loop's stand-in questioned, and the sequencer's RTL and gate netlist run against properties
+of their own. D1 to D9 answer it. Figures marked CI are from the clean-clone run of ``.ci/run`` on
+3ac9019 (20.9 minutes on 8 cores, both configurations SIGNOFF PASS).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - D1
+     - With the pair's gate at VDD5, the ring-down takes TX to -0.28 V and S to -0.13 V at
+       fast_hot, so Ma saw 5.77 V from gate to TX and Mc 5.63 V from gate to S, against the kit's
+       5.5 V. The level shifter's own latch PMOS saw 6.0 V when its node undershot on an input edge.
+     - high
+     - The shifter's 5 V side runs from a diode drop under VDD5, held by a 0.1 to 0.3 uA bleed that
+       keeps it defined in power-down, so the gates sit 0.58 to 0.84 V under VDD5. Ma, Mb and Mc
+       went from 680 to 750 um, which keeps their on-resistance at VDD5 = 4.5 V (2.79 ohm at tt,
+       2.71 at ss and 0 C, 3.22 at tt and 85 C). The closing edge now takes 8 to 10 ns, and the
+       bleeds add 0.58 uA in power-down at fast_hot (see the note on the switch's gate oxide).
+     - Project row gate_oxide on the ``system`` bench: the largest gate-to-drain, gate-to-source or
+       gate-to-body voltage of every thick-oxide device of the switch and both shifters over the
+       whole run, each printed. Project rows powerdown_transmit_gate_oxide and
+       powerdown_transmit_gate_oxide_stopped for a burst in power-down, where Mc's gate has been
+       high since power-up. CI: 4.69, 4.07 and 5.01 V at tt, slow_cold and fast_hot on the system bench, 4.52, 4.06
+       and 5.26 V for the burst in power-down.
+   * - D2
+     - A PD pulse in RETURN or just after TX_EN falls ran the wake-up's 12-cycle BIAS instead of
+       RETURN, so rtz opened 14.3 cycles after the pair closed (13.6 for a burst in power-down).
+     - medium
+     - BIAS lasts RETURN's 24 cycles, because PD clears every flip-flop and no state that
+       survives it can be defined at power-up. The reset opens 0.975 to 1.0 us after PD release
+       instead of 0.675 to 0.7 us, 300 ns later (see the note on PD after a burst).
+     - ``sequencer`` bench property (rtz opens at least 24 cycles after every closing), with
+       directed cases; on the RTL before the fix it counted 136 failures. ``make variants`` runs a
+       5 ns PD pulse 10 ns after TX_EN falls at slow_cold: rtz on 27.06 cycles, output 0.13 mV off
+       1.5 us after the closing, against 15.06 cycles and 1.12 mV with the old RTL.
+   * - D3
+     - The sequencer bench's reference model follows the RTL's structure, so it passed D2's failure
+       and a clock-gate enable taken from the raw request.
+     - medium
+     - Seven properties of the outputs alone, each counted and printed, on the RTL and the gate
+       netlist: sw_on low within 1 ns of TX_EN, closing only with rtz, clamp and rst high, RETURN
+       and RELEASE times, rst after the clamp, g changing only in reset, and each clock gate's
+       enable rising within 2 ns of a clock edge.
+     - ``sequencer`` bench (locked row sequencer_bench). The raw-request enable is planted fault
+       gate_enable_raw_request, caught by the enable property in signoff's fault check. CI: caught
+       with 476 failures (the older fault request_stages_kept with 301).
+   * - D4
+     - Wake-up and recovery were counted while the reset held the output at its listening level,
+       so a sequencer that held the reset for 2 us would have met both rows.
+     - medium
+     - Both figures now look at the output only once the reset is open: wake-up from PD release,
+       recovery from the pair's closing, each to the first sample after which the output stays
+       within its band with the reset open. The figure names are kept.
+     - ``system`` bench (rows wakeup, recovery, recovery_mismatch) and the variants; tests with the
+       output at its level while rst is high. CI: wake-up 1.0, 1.0 and 1.15 us at tt, slow_cold and fast_hot (0.225, 0.275 and 0.85 us in
+       the CI run on cdc9e05, with a 12-cycle BIAS and the count taken while the reset held), recovery 0.83 us at every corner and 0.8326 to
+       0.8328 us in the ten samples (0.010 to 0.108 us on cdc9e05). The wake-up stretch is missed at
+       fast_hot and listed.
+   * - D5
+     - The buffer's loop was judged with 1.2 kohm of res_high_po standing in for the OTA.
+     - medium
+     - ``buffer_loop`` breaks the buffer's loop with the extracted core listening in its own loop
+       behind the T/R switch and the transducer capacitance, at 32 and 20 dB, and gives the worse
+       code's margin. The buffer needed no change.
+     - ``buffer_loop`` bench (row buffer_stability) at every corner, 0 and 85 C: 62.9 to 64.1 degrees at tt, 64.1 to 65.0 at slow_cold and 62.1 to 63.5 at
+       fast_hot in CI, against 56.7 to 63.6 with the stand-in. The
+       32 dB code is the worse one everywhere.
+   * - D6
+     - The start-up bench had no bound on the final current, so a core stuck at zero current
+       passed.
+     - medium
+     - The bench prints the core current after start-up.
+     - Project row bias_reference on ``startup`` (at least 80 uA): 161.6, 120.9 and 241.2 uA at tt, slow_cold and
+       fast_hot in CI. A throw-away copy
+       with the start-up device's gate tied to ground read 1e-6 to 2.4e-4 uA and missed at every
+       corner.
+   * - D7
+     - All 42 C_S units had their metal3 plate on inn, 378 fF to the substrate, so ground bounce
+       reached the output through C_p / C_F.
+     - medium
+     - C_S's top plate on inn and its metal3 plate on rx, which the transducer holds. The C_F
+       units keep their top plates on inn. The extracted inn to vss fell from 378 to 143 fF.
+     - ``make pex`` before (7e2e4c6) and after; gain and noise rows at every corner (CI: noise
+       9.42 uVrms at tt, from 9.51), DRC and LVS in ``signoff/preamp_core.toml``; the planted C_S fault rewritten
+       for the new plates and still failing gain_32db.
+   * - D8
+     - The A-line records took the noise only from 0.5 to 15 MHz, but a 40 MS/s ADC folds all of
+       the output noise into its samples.
+     - medium
+     - The records sample the model's output at 40 MS/s with its noise from 0.4 MHz to 1.6 GHz
+       through each code's response, folded, and add a 10-bit ADC's quantisation noise over
+       0.3 Vpp. Referred to the input that is 19.5 uVrms at 32 dB and 28.2 uVrms at 20 dB, and the
+       echo SNR falls to 0 dB at 3.92 cm (32 dB) to 3.70 cm (20 dB), against 4.35 cm before.
+     - ``make aline`` on d3623f3, recorded in ``doc/records/aline.md`` with the SNR at depth per
+       code.
+   * - D9
+     - An echo far above the output range leaves the output about 7 mV off its level for
+       microseconds.
+     - low
+     - Measured and stated in the datasheet. A 60 mV echo for 1 us at tt drives the OTA output
+       from 0.07 to 1.64 V. The output is back within 20 mV 0.34 us after the echo, and stays
+       6.4 mV low from 1 to 2 us after it. About 2.6 mV of that is vcm moved by 0.06 mV, about
+       1.4 mV the transducer node, and the rest charge on the summing node. No design change was
+       found that brings it within 5 mV (see the note on overload recovery).
+     - ``overload`` bench in ``make variants`` at tt, recorded in ``doc/records/variants.md``.

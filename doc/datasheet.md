@@ -62,7 +62,7 @@ Counts are cycles of the 40 MHz clock.
 | state | bias_en | fast | sw_on | rtz | clamp | rst | READY | leaves |
 |---|---|---|---|---|---|---|---|---|
 | OFF | 0 | 0 | 1 | 1 | 1 | 1 | 0 | on PD low, after two clock edges |
-| BIAS | 1 | 1 | 1 | 1 | 1 | 1 | 0 | after 12 cycles |
+| BIAS | 1 | 1 | 1 | 1 | 1 | 1 | 0 | after 24 cycles |
 | SETTLE | 1 | 0 | 1 | 0 | 1 | 1 | 0 | after 12 cycles |
 | UNCLAMP | 1 | 0 | 1 | 0 | 0 | 1 | 0 | after 1 cycle |
 | LISTEN | 1 | 0 | 1 | 0 | 0 | 0 | 1 | on a transmit request |
@@ -73,7 +73,13 @@ Counts are cycles of the 40 MHz clock.
 In OFF the pair is closed and Mc holds the transducer at ground, and nothing draws static current.
 After PD falls the bias starts in BIAS with its fast-settle bypass, the switch's return-to-zero
 device opens in SETTLE while the clamp still holds RX, and the reset releases one cycle after the
-clamp. READY then rises and the output is within 5 mV of its final value in under 1 us.
+clamp, 0.975 to 1.0 us after PD release. READY then rises and the output settles within 5 mV of
+its final value 1.0 us after PD release at tt and slow_cold and 1.15 us at fast_hot. BIAS lasts as long as RETURN, so a wake-up that follows a burst closely
+still gives the transducer its whole return to zero.
+
+The level shifters drive the switch's gates to a diode drop under VDD5 (0.58 V at fast_hot to
+0.84 V at slow_cold), so no thick-oxide gate sees more than 5.5 V while the transducer rings below
+ground after a burst.
 
 TX_EN sets a transmit request at once, with or without a clock. The request opens the pair and
 turns on the return-to-zero device, the clamp and the reset within a few nanoseconds, from every
@@ -92,7 +98,8 @@ the whole of TRANSMIT, RETURN and RELEASE. The clock is gated while the sequence
   effect at the next transmit or wake-up, with no step at the output when it is written. It must be
   stable from the end of the burst until RETURN ends for that transmit to use it.
 - PD may be raised at any time, also during a transmit. The macro goes to OFF at once, but the pair
-  stays open until TX_EN falls.
+  stays open until TX_EN falls. A PD pulse just after a burst still leaves the transducer at least
+  24 cycles of return to zero before the clamp and the reset open.
 
 ## Performance
 
@@ -107,60 +114,65 @@ estimated from its on-resistance, because the kit's model of the 5 V device give
 
 <!-- rows: written by scripts/datasheet_table.py, do not edit -->
 
-Figures from the clean-clone run of `.ci/run` on commit cdc9e05 (24 December), which ends SIGNOFF PASS.
+Figures from the clean-clone run of `.ci/run` on commit 3ac9019 (24 December), which ends SIGNOFF PASS.
 
 | row | limit | unit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|---|
-| function_typical | min 30.5, max 33 | dB | 31.87 | - | - | transistors, extracted core |
-| function_corners | min 30.5, max 33 | dB | 31.87 | 31.67 | 32 | transistors, extracted core |
-| gain_20db | min -0.5, max 0.5 | dB | 0.2182 to 0.2309 | 0.1915 to 0.2216 | 0.2307 to 0.2363 | transistors, extracted core |
-| gain_26db | min -0.5, max 0.5 | dB | 0.1516 to 0.17 | 0.09104 to 0.141 | 0.1833 to 0.1861 | transistors, extracted core |
-| gain_32db | min -0.5, max 0.5 | dB | 0.01712 to 0.04523 | -0.1194 to -0.03591 | 0.08981 to 0.09815 | transistors, extracted core |
-| bandwidth | min 20 | MHz | 49.25 to 50.42 | 38.71 to 39.18 | 63.04 to 65.65 | transistors, extracted core |
-| noise | max 15 | uVrms | 9.007 to 10.6 | 9.5 to 11.28 | 8.492 to 9.94 | transistors, extracted core |
-| noise_stretch | max 8 (stretch) | uVrms | 9.505 | - | - | transistors, extracted core |
-| wakeup | max 2 | us | 0.225 | 0.275 | 0.85 | transistors, extracted core |
-| wakeup_stretch | max 1 (stretch) | us | 0.225 | 0.275 | 0.85 | transistors, extracted core |
-| recovery | max 1.5 | us | 0.03446 | 0.108 | 0.01005 | transistors, extracted core |
-| recovery_mismatch | max 1.5 | us | 0.03437 to 0.03446 (each of 10 samples) | - | - | transistors, extracted core |
-| switch_junctions | max 0.3 | V | 0.1239 | 0.1074 | 0.1417 | transistors, extracted core |
-| powerdown_current | max 5 | uA | 1.736 | 1.431 | 3.267 | transistors, extracted core |
-| active_power | max 12 | mW | 8.302 | - | - | transistors, extracted core |
-| phase_margin | min 55 | deg | 75.5 to 75.57 | 74.65 to 76.15 | 73.11 to 74.2 | transistors, extracted core |
-| reset_stability | min 45 | deg | 81.25 to 82.1 | 74.74 to 79.94 | 78.2 to 80.9 | transistors, extracted core |
-| buffer_stability | min 45 | deg | 60.05 to 60.61 | 63.48 to 63.6 | 56.69 to 58 | transistors, extracted core |
-| bias_startup | max 1 | us | 0.02875 | 0.03819 | 0.02336 | transistors, extracted core |
-| model_bandwidth | min -10, max 10 | % | -0.9008 | -1.399 | -0.4701 | model, parameters from block runs |
+| function_typical | min 30.5, max 33 | dB | 31.89 | - | - | transistors, extracted core |
+| function_corners | min 30.5, max 33 | dB | 31.89 | 31.69 | 32.02 | transistors, extracted core |
+| gain_20db | min -0.5, max 0.5 | dB | 0.2235 to 0.2362 | 0.1967 to 0.2266 | 0.2362 to 0.2418 | transistors, extracted core |
+| gain_26db | min -0.5, max 0.5 | dB | 0.1639 to 0.1824 | 0.1028 to 0.1526 | 0.1965 to 0.1993 | transistors, extracted core |
+| gain_32db | min -0.5, max 0.5 | dB | 0.03096 to 0.0591 | -0.1056 to -0.02226 | 0.1041 to 0.1123 | transistors, extracted core |
+| bandwidth | min 20 | MHz | 50.13 to 51.33 | 39.28 to 39.74 | 64.39 to 67.07 | transistors, extracted core |
+| noise | max 15 | uVrms | 8.923 to 10.5 | 9.422 to 11.18 | 8.402 to 9.835 | transistors, extracted core |
+| noise_stretch | max 8 (stretch) | uVrms | 9.416 | - | - | transistors, extracted core |
+| wakeup | max 2 | us | 1 | 1 | 1.15 | transistors, extracted core |
+| wakeup_stretch | max 1 (stretch) | us | 1 | 1 | 1.15 | transistors, extracted core |
+| recovery | max 1.5 | us | 0.8327 | 0.8306 | 0.8335 | transistors, extracted core |
+| recovery_mismatch | max 1.5 | us | 0.8326 to 0.8328 (each of 10 samples) | - | - | transistors, extracted core |
+| switch_junctions | max 0.3 | V | 0.121 | 0.1071 | 0.1385 | transistors, extracted core |
+| powerdown_current | max 5 | uA | 2.149 | 1.666 | 3.809 | transistors, extracted core |
+| active_power | max 12 | mW | 8.298 | - | - | transistors, extracted core |
+| phase_margin | min 55 | deg | 75.15 to 75.26 | 74.44 to 75.9 | 72.65 to 73.77 | transistors, extracted core |
+| reset_stability | min 45 | deg | 81.04 to 81.84 | 74.45 to 79.68 | 78.04 to 80.48 | transistors, extracted core |
+| buffer_stability | min 45 | deg | 62.9 to 64.11 | 64.08 to 65.02 | 62.08 to 63.52 | transistors, extracted core |
+| bias_startup | max 1 | us | 0.02875 | 0.03822 | 0.02336 | transistors, extracted core |
+| model_bandwidth | min -10, max 10 | % | -1.237 | -1.648 | -0.9006 | model, parameters from block runs |
 | sequencer_bench | max 0 |  | 0 | - | - | RTL and gate netlist, Icarus |
 | sequencer_reset | max 0 |  | 0 | - | - | RTL and gate netlist, Icarus |
-| flow_setup_slow | min 0 | ns | 0.493 | - | - | routed sequencer, OpenSTA |
-| flow_setup_fast | min 0 | ns | 3.484 | - | - | routed sequencer, OpenSTA |
-| flow_hold_slow | min 0 | ns | 0.556 | - | - | routed sequencer, OpenSTA |
-| flow_hold_fast | min 0 | ns | 0.098 | - | - | routed sequencer, OpenSTA |
+| flow_setup_slow | min 0 | ns | 0.481 | - | - | routed sequencer, OpenSTA |
+| flow_setup_fast | min 0 | ns | 3.514 | - | - | routed sequencer, OpenSTA |
+| flow_hold_slow | min 0 | ns | 0.773 | - | - | routed sequencer, OpenSTA |
+| flow_hold_fast | min 0 | ns | 0.174 | - | - | routed sequencer, OpenSTA |
 | flow_route | max 0 |  | 0 | - | - | routed sequencer, OpenSTA |
-| vcm_frozen | min -5, max 5 | mV | -0.2393 | -0.5364 | -0.1232 | transistors, extracted core |
+| vcm_frozen | min -5, max 5 | mV | -0.2376 | -0.2166 | -0.1346 | transistors, extracted core |
 | sequence_counts | max 0 |  | 0 | 0 | 0 | transistors, extracted core |
+| gate_oxide | max 5.5 | V | 4.694 | 4.065 | 5.005 | transistors, extracted core |
+| bias_reference | min 80 | uA | 161.6 | 120.9 | 241.2 | transistors, extracted core |
 | early_transmit_vcm | min 1 |  | 1 | 1 | 1 | transistors, extracted core |
 | early_transmit_ready | min 1 |  | 1 | 1 | 1 | transistors, extracted core |
 | early_transmit_sequence | max 0 |  | 0 | 0 | 0 | transistors, extracted core |
-| gain_change_step | max 5 | mV | 0.5083 | 0.4596 | 3.358 | transistors, extracted core |
-| gain_change_20db | min -0.5, max 0.5 | dB | 0.2064 | 0.197 | 0.218 | transistors, extracted core |
-| powerdown_transmit_gate | max 1 | V | 0.01603 | 0.01376 | 0.01998 | transistors, extracted core |
-| powerdown_transmit_gate_stopped | max 1 | V | 0.01603 | 0.01376 | 0.01998 | transistors, extracted core |
-| powerdown_transmit_junctions | max 0.3 | V | 0.2159 | 0.1929 | 0.2458 | transistors, extracted core |
-| powerdown_transmit_junctions_stopped | max 0.3 | V | 0.2159 | 0.1929 | 0.2458 | transistors, extracted core |
+| gain_change_step | max 5 | mV | 0.4897 | 0.3872 | 3.383 | transistors, extracted core |
+| gain_change_20db | min -0.5, max 0.5 | dB | 0.2129 | 0.2042 | 0.2249 | transistors, extracted core |
+| powerdown_transmit_gate | max 1 | V | 0.01871 | 0.01659 | 0.02276 | transistors, extracted core |
+| powerdown_transmit_gate_stopped | max 1 | V | 0.01871 | 0.01659 | 0.02276 | transistors, extracted core |
+| powerdown_transmit_junctions | max 0.3 | V | 0.2137 | 0.1941 | 0.2412 | transistors, extracted core |
+| powerdown_transmit_junctions_stopped | max 0.3 | V | 0.2137 | 0.1941 | 0.2412 | transistors, extracted core |
+| powerdown_transmit_gate_oxide | max 5.5 | V | 4.52 | 4.061 | 5.256 | transistors, extracted core |
+| powerdown_transmit_gate_oxide_stopped | max 5.5 | V | 4.52 | 4.061 | 5.256 | transistors, extracted core |
 | powerdown_transmit_closed | min 1 |  | 1 | 1 | 1 | transistors, extracted core |
-| gain_32db_mismatch | min -0.5, max 0.5 | dB | 0.005065 to 0.0603 (each of 10 samples) | - | - | transistors, extracted core |
-| output_dc_mismatch | max 10 (sigma) | mV | 4.583 (sigma of 10 samples) | - | - | transistors, extracted core |
+| gain_32db_mismatch | min -0.5, max 0.5 | dB | 0.04864 to 0.07352 (each of 10 samples) | - | - | transistors, extracted core |
+| output_dc_mismatch | max 10 (sigma) | mV | 7.777 (sigma of 10 samples) | - | - | transistors, extracted core |
 | ota_dc_gain | min 66 (stretch) | dB | 64.72 to 66.03 | 62.86 to 65.08 | 65.92 to 66.22 | transistors, extracted core |
-| model_gain_22p5db | min -0.5, max 0.5 | dB | 0.2425 | 0.2242 | 0.2558 | model, parameters from block runs |
-| model_noise | max 15 | uVrms | 9.577 | 9.541 | 10.08 | model, parameters from block runs |
+| model_gain_22p5db | min -0.5, max 0.5 | dB | 0.2459 | 0.2278 | 0.2592 | model, parameters from block runs |
+| model_noise | max 15 | uVrms | 9.492 | 9.467 | 9.978 | model, parameters from block runs |
 
 <!-- end of rows -->
 
 The gain and bandwidth at every code, corner and temperature are in the records of `make
-matrix`. The whole-circuit variants (TX_EN in SETTLE, PD raised around TX_EN falling, and TX_EN's
-phase across a clock edge) are in the records of `make variants`.
+matrix`. The whole-circuit variants (TX_EN in SETTLE, PD raised around TX_EN falling, a PD pulse
+just after a burst, TX_EN's phase across a clock edge, and the overload) are in the records of
+`make variants`.
 
 ![gain against frequency at each code](gain.png)
 
@@ -172,9 +184,19 @@ phase across a clock edge) are in the records of `make variants`.
 
 The Python model (`scripts/areta_model.py`), with its parameters taken from block runs at tt,
 gives A-line records of point reflectors from 1 to 15 cm in soft tissue at 10 MHz (`make aline`).
-With 10 mV echoes at 1 cm, the echo SNR falls to 0 dB at about 4.4 cm at every code, because the
-input-referred noise does not change with the code. The 32 dB and 26 dB codes clip at the output
-for the nearest reflectors.
+The records are what a 40 MS/s, 10-bit ADC over the 0.3 Vpp output range converts: the model's
+noise up to 1.6 GHz folds into its samples, and its quantisation adds 84.6 uVrms. Referred to the
+input this is 19.5 uVrms at 32 dB and 28.2 uVrms at 20 dB, so with 10 mV echoes at 1 cm the echo
+SNR falls to 0 dB at 3.92 cm (32 dB) to 3.70 cm (20 dB). The 32 dB and 26 dB codes clip at the
+output for the nearest reflectors.
+
+## Overload
+
+An echo far above the output range saturates the OTA and leaves a small offset. With a 60 mV,
+10 MHz echo source behind the transducer for 1 us at 32 dB and tt (the `overload` run of `make
+variants`), the OTA output swings from 0.07 to 1.64 V. The output is back within 20 mV of its
+level 0.34 us after the echo, and stays about 6.4 mV low from 1 to 2 us after it, decaying over
+milliseconds.
 
 ![echo SNR against depth, from the model](aline.png)
 
@@ -182,7 +204,8 @@ for the nearest reflectors.
 
 The OTA, the capacitor bank and the reset switch are drawn. The OTA's input pair is
 interdigitated in two rows with dummies in its own deep-n-well p-well, and the capacitor bank is
-an array of 250 fF MiM units with C_S and C_F in common centroid inside a ring of dummies.
+an array of 0.5 pF MiM units with C_S and C_F in common centroid inside a ring of dummies. The C_S and C_F
+units have their top plates on the summing node, which carries 143 fF to the substrate.
 
 | cell | size |
 |---|---|
