@@ -193,7 +193,9 @@ L2 to L6 and L11 to L13 are answered by the sequencer's repairs.
        that the power-down row then needed added a quarter to the whole-circuit runs' iterations,
        and the runs on 4fb7618 and 9b43285 took 35 minutes 19 and 14 seconds. With KLU, the runs
        on e94a4ff and cdc9e05 took 30 minutes 37 seconds and 33 minutes 13 seconds, the second
-       on a machine that ran the same runs 17% to 24% slower. Not met: listed as
+       on a machine that ran the same runs 17% to 24% slower. The run on 3ac9019, after the
+       drawn core's repairs, took 20 minutes 54 seconds. The whole-circuit bench alone at tt
+       still takes more than 6 minutes (7 minutes 44 seconds on 3ac9019): listed as
        system_runtime.
    * - L8
      - No schematic carries wire loads, and the OTA's and the bias's well diodes are given in m2,
@@ -365,8 +367,9 @@ of their own. D1 to D9 answer it. Figures marked CI are from the clean-clone run
        instead of 0.675 to 0.7 us, 300 ns later (see the note on PD after a burst).
      - ``sequencer`` bench property (rtz opens at least 24 cycles after every closing), with
        directed cases; on the RTL before the fix it counted 136 failures. ``make variants`` runs a
-       5 ns PD pulse 10 ns after TX_EN falls at slow_cold: rtz on 27.06 cycles, output 0.13 mV off
-       1.5 us after the closing, against 15.06 cycles and 1.12 mV with the old RTL.
+       5 ns PD pulse 10 ns after TX_EN falls at slow_cold: rtz on 26.97 cycles, output 0.14 mV off
+       1.5 us after the closing (recorded on ab29174), against 15.06 cycles and 1.12 mV with the
+       old RTL in the same variant on a scratch copy.
    * - D3
      - The sequencer bench's reference model follows the RTL's structure, so it passed D2's failure
        and a clock-gate enable taken from the raw request.
@@ -433,7 +436,7 @@ of their own. D1 to D9 answer it. Figures marked CI are from the clean-clone run
      - low
      - Measured and stated in the datasheet. A 60 mV echo for 1 us at tt drives the OTA output
        from 0.07 to 1.64 V. The output is back within 20 mV 0.34 us after the echo, and stays
-       6.4 mV low from 1 to 2 us after it. About 2.6 mV of that is vcm moved by 0.06 mV, about
+       6.5 mV low from 1 to 2 us after it. About 2.6 mV of that is vcm moved by 0.06 mV, about
        1.4 mV the transducer node, and the rest charge on the summing node. No design change was
        found that brings it within 5 mV (see the note on overload recovery).
      - ``overload`` bench in ``make variants`` at tt, recorded in ``doc/records/variants.md``.

@@ -195,8 +195,8 @@ output for the nearest reflectors.
 An echo far above the output range saturates the OTA and leaves a small offset. With a 60 mV,
 10 MHz echo source behind the transducer for 1 us at 32 dB and tt (the `overload` run of `make
 variants`), the OTA output swings from 0.07 to 1.64 V. The output is back within 20 mV of its
-level 0.34 us after the echo, and stays about 6.4 mV low from 1 to 2 us after it, decaying over
-milliseconds.
+level 0.34 us after the echo, and stays about 6.5 mV low from 1 to 2 us after it, which decays only through the
+feedback pseudo-resistor, about 0.1 ms at tt.
 
 ![echo SNR against depth, from the model](aline.png)
 

@@ -6,15 +6,18 @@ ADC's samples against their level before the echo. `make variants` records it at
 
 At tt the OTA output swings from 0.07 to 1.64 V during the echo and the summing node moves 13 mV
 off vcm. The output is back within 20 mV of its earlier level 0.34 us after the echo, but it stays
-6.4 mV low from 1 to 2 us after it and 5.9 mV low at the end of the run, 2.5 us after it. That
-offset decays only with the pseudo-resistor's time constant, milliseconds at tt.
+6.5 mV low from 1 to 2 us after it and 6.1 mV low at the end of the run, 2.5 us after it (`make
+variants` on ab29174, recorded in `doc/records/variants.md`). That
+offset decays only through the pseudo-resistors (0.2 Gohm on 0.5 pF of C_F is 0.1 ms at tt), which
+this run is far too short to show.
 
 ## Where the offset sits
 
 With the summing node back at vcm, the charge on it is conserved, so the output moves by the
 closed-loop gain (about 45) times any step on vcm or on `rx`, plus whatever charge crossed onto the
-summing node during the echo, over C_F. From the waveforms of that run (means over 0.3 us before
-the echo and from 1 to 2 us after it):
+summing node during the echo, over C_F. From the waveforms of the bench's first run, on the tree
+of 107b7db with the 12-cycle BIAS, which read 6.4 mV (means over 0.3 us before the echo and from
+1 to 2 us after it):
 
 | contribution | step | at the output |
 |---|---|---|
