@@ -440,3 +440,10 @@ of their own. D1 to D9 answer it. Figures marked CI are from the clean-clone run
        1.4 mV the transducer node, and the rest charge on the summing node. No design change was
        found that brings it within 5 mV (see the note on overload recovery).
      - ``overload`` bench in ``make variants`` at tt, recorded in ``doc/records/variants.md``.
+   * - D10
+     - Later reading: reset margin's pair state, wake-up's settled level and noise's source went
+       unstated.
+     - low
+     - README, datasheet, crossings note now say: pair open, level 5 us after PD release, source in
+       series with the transducer.
+     - Wording only, nothing run.

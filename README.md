@@ -46,16 +46,16 @@ extracted cells (listed as extracted_label). The model's figures are in the Mode
 | gain error at 32 dB, ten mismatch samples (project row) | within 0.5 dB | +0.049 to +0.074 dB | | gain |
 | OTA open-loop DC gain (stretch, budget 66 dB) | at least 66 dB | 66.0 / 64.7 dB | 62.9 dB (slow_cold, 85 C) to 66.2 dB | ota_gain |
 | -3 dB bandwidth at 32 dB | at least 20 MHz | 51.3 / 50.1 MHz | 39.3 MHz (slow_cold, 85 C) to 67.1 MHz | bandwidth |
-| input noise, 0.5 to 15 MHz, 32 dB | at most 15 uVrms | 8.92 / 10.50 uVrms | 8.40 to 11.18 uVrms (slow_cold, 85 C) | noise |
-| input noise at tt (stretch) | at most 8 uVrms | 9.42 uVrms, missed | | noise |
-| wake-up, PD release to OUT within 5 mV with the reset open | at most 2 us (stretch 1 us) | 1.00 us | 1.00 us (slow_cold), 1.15 us (fast_hot, stretch missed) | system |
+| input noise, 0.5 to 15 MHz, 32 dB, referred to a source in series with the transducer | at most 15 uVrms | 8.92 / 10.50 uVrms | 8.40 to 11.18 uVrms (slow_cold, 85 C) | noise |
+| input noise at tt (stretch), the same source | at most 8 uVrms | 9.42 uVrms, missed | | noise |
+| wake-up, PD release to OUT within 5 mV, with the reset open, of the level that it holds 5 us after PD release; it then drifts further, over milliseconds, through the feedback pseudo-resistor | at most 2 us (stretch 1 us) | 1.00 us | 1.00 us (slow_cold), 1.15 us (fast_hot, stretch missed) | system |
 | recovery, closing to OUT within 20 mV with the reset open | at most 1.5 us | 0.833 us | 0.831 to 0.833 us; 0.833 us in each mismatch sample | system |
 | highest switch junction forward voltage | at most 0.3 V | 0.121 V (Ma drain) | 0.107 to 0.139 V (fast_hot) | system |
 | highest gate voltage of a thick-oxide device against its terminals (project row) | at most 5.5 V | 4.69 V | 4.07 to 5.00 V (fast_hot, Mc) | system |
 | power-down current, clock running | at most 5 uA | 2.15 uA; 0.41 uA with the clock stopped | 1.67 to 3.81 uA (fast_hot) | powerdown |
 | active power, both supplies | at most 12 mW | 8.30 mW | | system |
 | phase margin, 20 dB code | at least 55 deg | 75.3 / 75.1 deg | 72.7 deg (fast_hot, 85 C) to 75.9 deg | loop |
-| phase margin in reset, 32 dB code | at least 45 deg | 81.0 / 81.8 deg | 74.5 deg (slow_cold, 0 C) to 81.8 deg | loop |
+| phase margin in reset, 32 dB code, with the pair open and RX clamped, as in TRANSMIT; with the pair closed (BIAS, SETTLE, RETURN, RELEASE) the margin is lower and this figure does not cover it | at least 45 deg | 81.0 / 81.8 deg | 74.5 deg (slow_cold, 0 C) to 81.8 deg | loop |
 | buffer loop phase margin into 2 pF, driven by the listening preamplifier | at least 45 deg | 62.9 / 64.1 deg | 62.1 deg (fast_hot, 0 C) to 65.0 deg | buffer_loop |
 | beta multiplier start-up | at most 1 us | 0.029 us | 0.023 to 0.038 us (slow_cold) | startup |
 | beta multiplier core current after start-up (project row) | at least 80 uA | 161.6 uA | 120.9 uA (slow_cold) to 241.2 uA | startup |

@@ -73,9 +73,11 @@ Counts are cycles of the 40 MHz clock.
 In OFF the pair is closed and Mc holds the transducer at ground, and nothing draws static current.
 After PD falls the bias starts in BIAS with its fast-settle bypass, the switch's return-to-zero
 device opens in SETTLE while the clamp still holds RX, and the reset releases one cycle after the
-clamp, 0.975 to 1.0 us after PD release. READY then rises and the output settles within 5 mV of
-its final value 1.0 us after PD release at tt and slow_cold and 1.15 us at fast_hot. BIAS lasts as long as RETURN, so a wake-up that follows a burst closely
-still gives the transducer its whole return to zero.
+clamp, 0.975 to 1.0 us after PD release. READY then rises. From 1.0 us after PD release at tt and
+slow_cold, and 1.15 us at fast_hot, the output is within 5 mV of the level that it holds 5 us after
+PD release; it then drifts further, over milliseconds, through the feedback pseudo-resistor. BIAS
+lasts as long as RETURN, so a wake-up that follows a burst closely still gives the transducer its
+whole return to zero.
 
 The level shifters drive the switch's gates to a diode drop under VDD5 (0.58 V at fast_hot to
 0.84 V at slow_cold), so no thick-oxide gate sees more than 5.5 V while the transducer rings below
@@ -109,8 +111,9 @@ with ff devices, low resistors and capacitors, 1.98 V, 5.5 V and 85 C), with 0 C
 row asks for them. Where a corner shows a range, it spans the temperatures or the ten fixed-seed
 mismatch samples. The transistor figures are from the extracted preamplifier core (OTA,
 capacitor bank and reset switch) with the other blocks as schematics carrying estimated wire loads
-and the sequencer as the kit's cells. Noise is from `.noise`, with the T/R switch's channel noise
-estimated from its on-resistance, because the kit's model of the 5 V device gives no usable noise.
+and the sequencer as the kit's cells. Noise is from `.noise`, referred to a source in series with
+the transducer, with the T/R switch's channel noise estimated from its on-resistance, because the
+kit's model of the 5 V device gives no usable noise.
 
 <!-- rows: written by scripts/datasheet_table.py, do not edit -->
 
@@ -168,6 +171,10 @@ Figures from the clean-clone run of `.ci/run` on commit 3ac9019 (24 December), w
 | model_noise | max 15 | uVrms | 9.492 | 9.467 | 9.978 | model, parameters from block runs |
 
 <!-- end of rows -->
+
+The row reset_stability is the reset loop's phase margin with the pair open and RX clamped, as in
+TRANSMIT; with the pair closed (BIAS, SETTLE, RETURN, RELEASE) the margin is lower and this figure
+does not cover it.
 
 The gain and bandwidth at every code, corner and temperature are in the records of `make
 matrix`. The whole-circuit variants (TX_EN in SETTLE, PD raised around TX_EN falling, a PD pulse
